@@ -15,15 +15,26 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 
-* read 45 ns after the bench phi2 edges of samples 5 to 7
+* read 45 ns after the bench phi2 edges of samples 8 to 10
 .save v(voutp) v(voutn)
 .control
-tran 0.1n 0.8u
+tran 0.1n 1.1u
 let vout_d = v(voutp) - v(voutn)
-meas tran vo5 find vout_d at=0.5955u
-meas tran vo6 find vout_d at=0.6955u
-meas tran vo7 find vout_d at=0.7955u
-let vos_out_mv = (vo5 + vo6 + vo7) / 3 * 1e3
+let vo8 = 1
+let vo10 = -1
+meas tran vo8 find vout_d at=0.8955u
+meas tran vo9 find vout_d at=0.9955u
+meas tran vo10 find vout_d at=1.0955u
+
+* drift, samples 8 and 10
+let drift_uv = 1e6*abs(vo10 - vo8)
+echo "drift_uv = $&drift_uv"
+if drift_uv > 20
+  echo "Error: the output moved $&drift_uv uV in two periods, so the stage is not periodic yet"
+  quit 1
+end
+
+let vos_out_mv = (vo8 + vo9 + vo10) / 3 * 1e3
 print vos_out_mv
 .endc
 .end

@@ -1,4 +1,4 @@
-sine: whole stage, -1 dBFS 312.5 kHz sine, 32 samples after 3 of start-up
+sine: whole stage, -1 dBFS 312.5 kHz sine, 32 samples after 20 at its negative peak
 .param period=100n
 .include spice/sc_gain_stage.spice
 .include spice/wire_loads.spice
@@ -6,8 +6,11 @@ sine: whole stage, -1 dBFS 312.5 kHz sine, 32 samples after 3 of start-up
 .include benches/stage_fixture.inc
 .options method=gear reltol=1e-4
 
-* 0.178 V differential amplitude, one period over samples 3 to 34
-vsig sd 0 sin(0 0.1783 312.5k 0.3u)
+* 0.178 V differential amplitude, one period over samples 20 to 51
+* the input rests at the negative peak until the sine starts, so the drift
+* reads see the output near its low extreme, where it depends most on the
+* output common mode
+vsig sd 0 sin(0 0.1783 312.5k 2u 0 -90)
 
 * run, not held, code 16
 vhold hold_req 0 0
@@ -20,11 +23,24 @@ vt0 trim0 0 0
 
 .save v(sp) v(sn) v(voutp) v(voutn) v(p1) v(p2)
 .control
-tran 0.1n 3.55u
+tran 0.1n 5.25u
 let vin_d = v(sp) - v(sn)
 let vout_d = v(voutp) - v(voutn)
 let phi1 = v(p1)
 let phi2 = v(p2)
+
+* drift, the held output of samples 17 and 19 at the negative peak
+let early = 1
+let late = -1
+meas tran early find vout_d at=1.7955u
+meas tran late find vout_d at=1.9955u
+let drift_uv = 1e6*abs(late - early)
+echo "drift_uv = $&drift_uv"
+if drift_uv > 20
+  echo "Error: the held output moved $&drift_uv uV in two periods at the negative peak, so the stage is not periodic yet"
+  quit 1
+end
+
 set wr_vecnames
 set wr_singlescale
 wrdata sine.dat vin_d vout_d phi1 phi2

@@ -17,8 +17,16 @@ rinn sn vinn 1k
 * bench phases, 2 ns gaps, 0.5 ns edges through 50 ohm
 vp1 p1 0 pulse(0 {vdd} 0.5n 0.5n 0.5n {period/2-2.5n} {period})
 vp2 p2 0 pulse(0 {vdd} {period/2+0.5n} 0.5n 0.5n {period/2-2.5n} {period})
-rp1 p1 phi1 50
-rp2 p2 phi2 50
+
+* both phases high for the operating point, then phi2 falls in the first ns
+* with every switch on, the cmfb caps, summing nodes and outputs are tied to
+* vocm, vbn, vcm_x and the input, so the stage starts a few mV from its
+* periodic state. Left floating, the operating point put the outputs near
+* 1.1 V and the cmfb took 3 us to recover.
+vs1 p1s p1 pwl(0 {vdd} 0.5n {vdd} 1n 0)
+vs2 p2s p2 pwl(0 {vdd} 0.5n {vdd} 1n 0)
+rp1 p1s phi1 50
+rp2 p2s phi2 50
 
 ib vdda ibias 20u
 

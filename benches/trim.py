@@ -16,11 +16,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from scstage import trim  # noqa: E402
+from scstage import measure, trim  # noqa: E402
 from scstage.wrdata import DataError, column, read_wrdata  # noqa: E402
 
 PERIOD = 100e-9
-START = 1.0e-6
+START = 2.0e-6
 CYCLE = 1.0e-6
 REQUEST_OFFSET = 25e-9
 RELEASE = 750e-9
@@ -29,6 +29,8 @@ RESET_END = 0.2e-6
 EDGE = 0.5e-9
 LEVEL_EDGE = 1e-9
 TIME_STEP = 1e-9
+DRIFT_READS = (1.7955e-6, 1.9955e-6)
+DRIFT_LIMIT = 20e-6
 
 STAGE_FILES = ("spice/sc_gain_stage.spice", "spice/wire_loads.spice", "spice/hold_ctrl.spice")
 FIXTURE = "benches/stage_fixture.inc"
@@ -203,6 +205,20 @@ def readings(record, schedule, vdd, source):
     return trim.read_record(time, *signals, vdd / 2, list(schedule.steps))
 
 
+def drift(record, source):
+    """Change of the output over the two periods before the first hold request."""
+    try:
+        time = column(record, "time", source)
+        output = column(record, "voutp", source) - column(record, "voutn", source)
+        moved = measure.drift(time, output, *DRIFT_READS)
+    except (DataError, measure.MeasurementError) as problem:
+        raise BenchError(str(problem)) from None
+    if moved > DRIFT_LIMIT:
+        raise BenchError(f"{source}: the output moved {moved * 1e6:.3g} uV in two periods before the "
+                         f"first hold request, so the stage is not periodic yet")
+    return moved
+
+
 def environment_path(name):
     value = os.environ.get(name)
     if not value:
@@ -254,6 +270,7 @@ def run(simulator=simulate, root=ROOT):
     record, first_seconds = simulator(folder, "trim_search",
                                       deck(title, first, "trim_search.dat", header, netlist, fixture, root),
                                       first.stop)
+    moved = drift(record, folder / "trim_search.dat")
     code, estimate, gains = trim.search(readings(record, first, vdd, folder / "trim_search.dat"), vdd)
     notes = [f"note: gain {gain:.6f} at code {number}" for number, gain in gains.items()]
     notes.append(f"note: code estimate {estimate:.3f}, chosen {code}")
@@ -263,8 +280,10 @@ def run(simulator=simulate, root=ROOT):
                                        deck(f"trim check at code {code}", second, "trim_check.dat",
                                             header, netlist, fixture, root),
                                        second.stop)
+    moved = max(moved, drift(record, folder / "trim_check.dat"))
     simulated = (first.stop + second.stop) * 1e6
     notes.append(f"note: {first_seconds + second_seconds:.1f} CPU s for {simulated:g} us of simulated time")
+    notes.append(f"drift_uv = {moved * 1e6:.6g}")
     check_readings = readings(record, second, vdd, folder / "trim_check.dat")
     try:
         gain = trim.check(code, check_readings, vdd)

@@ -4,7 +4,7 @@
 * sensing caps
 xccp outp vcmfb cap_cmim w=11.5u l=11.5u mm_ok=1
 xccn outn vcmfb cap_cmim w=11.5u l=11.5u mm_ok=1
-* 200 fF each, against about 1.6 pF of sink gate on vcmfb
+* 200 fF each, against about 2.5 pF of sink gate on vcmfb at tt
 
 * refresh caps
 xcrp rtp rbp cap_cmim w=8u l=8u mm_ok=1
@@ -30,5 +30,5 @@ xs2tn rtn phi2 outn vss sg13_lv_nmos w=1u l=0.13u
 xs2tnp rtn phi2_b outn vdda sg13_lv_pmos w=2u l=0.13u
 xs2bn rbn phi2 vcmfb vss sg13_lv_nmos w=1u l=0.13u
 xs2bnp rbn phi2_b vcmfb vdda sg13_lv_pmos w=2u l=0.13u
-* minimum tgs: a 48 fF refresh cap needs only about 100 kohm over a 48 ns phase
+* minimum tgs: a 96 fF refresh cap needs only about 50 kohm over a 48 ns phase
 .ends cmfb

@@ -39,7 +39,8 @@ xpln srcn vbp vdda vdda sg13_lv_pmos w=220u l=0.6u ng=22
 xpcp outp vbpc srcp vdda sg13_lv_pmos w=320u l=1u ng=32
 xpcn outn vbpc srcn vdda sg13_lv_pmos w=320u l=1u ng=32
 * l=1 for output resistance, which sets the dc gain with the nmos side boosted;
-* w doubled with l keeps the vsg of the bias diode
+* 8x the bias diode's w/l at 11x its current, so srcp sits about 10 mV above
+* the diode's source at tt
 
 * fold-node reference, a copy of the bias cascode diode
 xrc vdda vbnc fref vss sg13_lv_nmos w=10u l=1u ng=2

@@ -49,11 +49,11 @@ xda1n pd_b pd vss vss sg13_lv_nmos w=1.3u l=0.13u $ fanout of three into xda2
 xda2p phi1d pd_b vddd vddd sg13_lv_pmos w=8u l=0.13u $ 150 fF under 0.3 ns at ss_cold
 xda2n phi1d pd_b vss vss sg13_lv_nmos w=4u l=0.13u $ 150 fF under 0.3 ns at ss_cold
 
-* phi1d_b, 150 fF
+* phi1d_b, the input tgs' pmos gates
 xdtn pd vddd pdt vss sg13_lv_nmos w=1.3u l=0.13u $ always on, stands in for xda1
 xdtp pd vss pdt vddd sg13_lv_pmos w=2.6u l=0.13u $ always on, stands in for xda1
-xdb1p phi1d_b pdt vddd vddd sg13_lv_pmos w=8u l=0.13u $ 150 fF under 0.3 ns at ss_cold
-xdb1n phi1d_b pdt vss vss sg13_lv_nmos w=4u l=0.13u $ 150 fF under 0.3 ns at ss_cold
+xdb1p phi1d_b pdt vddd vddd sg13_lv_pmos w=8u l=0.13u $ 0.2 to 0.45 pF of gate at tt, edges under 0.3 ns at ss_cold
+xdb1n phi1d_b pdt vss vss sg13_lv_nmos w=4u l=0.13u $ 0.2 to 0.45 pF of gate at tt, edges under 0.3 ns at ss_cold
 
 * phi2g_b, 150 fF
 xga1p g0 g0b vddd vddd sg13_lv_pmos w=2.6u l=0.13u $ fanout of three into xga2

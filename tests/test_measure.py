@@ -51,25 +51,26 @@ def sine(gain=2.0, delay=3e-9, **options):
 # sine
 
 def test_sample_instants_follow_phi1_fall_and_phi2_rise():
-    time, _, _, phi1, phi2 = sine_record(periods=10)
+    time, _, _, phi1, phi2 = sine_record(periods=26)
+    skip = measure.START_SAMPLES
     sample_times, read_times = measure.sample_instants(time, phi1, phi2)
-    assert sample_times.size == 10 - 3
-    assert sample_times[0] == pytest.approx(48.25e-9 + 3 * PERIOD, abs=1e-12)
-    assert read_times[0] == pytest.approx(50.25e-9 + 45e-9 + 3 * PERIOD, abs=1e-12)
+    assert sample_times.size == 26 - skip
+    assert sample_times[0] == pytest.approx(48.25e-9 + skip * PERIOD, abs=1e-12)
+    assert read_times[0] == pytest.approx(50.25e-9 + 45e-9 + skip * PERIOD, abs=1e-12)
 
 
 def test_sample_instants_drop_a_last_sample_without_its_read():
-    time, _, _, phi1, phi2 = sine_record(periods=10)
-    keep = time < 9 * PERIOD + 60e-9
+    time, _, _, phi1, phi2 = sine_record(periods=26)
+    keep = time < 25 * PERIOD + 60e-9
     sample_times, _ = measure.sample_instants(time[keep], phi1[keep], phi2[keep])
-    assert sample_times.size == 10 - 3 - 1
+    assert sample_times.size == 26 - measure.START_SAMPLES - 1
 
 
 def test_ideal_stage_has_no_error_and_gives_its_delay():
     result = sine(delay=3e-9)
     assert result.error_pct < 1e-3
     assert result.delay == pytest.approx(3e-9, abs=0.02e-9)
-    assert result.samples == 33
+    assert result.samples == 36 - measure.START_SAMPLES
     assert result.note is None
 
 
@@ -114,7 +115,7 @@ def test_worst_sample_in_either_order(first, second, worst):
 
 
 def test_garbled_output_fails():
-    time, vin, vout, phi1, phi2 = sine_record(periods=10)
+    time, vin, vout, phi1, phi2 = sine_record(periods=26)
     vout[100] = np.nan
     sample_times, read_times = measure.sample_instants(time, phi1, phi2)
     with pytest.raises(MeasurementError, match="NaN"):
@@ -134,7 +135,7 @@ def test_too_few_samples_fail():
 
 
 def test_signal_of_other_length_fails():
-    time, vin, vout, phi1, phi2 = sine_record(periods=10)
+    time, vin, vout, phi1, phi2 = sine_record(periods=26)
     sample_times, read_times = measure.sample_instants(time, phi1, phi2)
     with pytest.raises(MeasurementError, match="points"):
         measure.sine_error(time, vin[:-1], vout, sample_times, read_times)
@@ -394,3 +395,43 @@ def test_droop_of_a_garbled_record_fails():
     vout[500] = np.inf
     with pytest.raises(MeasurementError, match="NaN or infinity"):
         measure.droop(time, vout, held, VDD / 2)
+
+
+# drift
+
+def test_drift_of_a_ramp_is_its_change():
+    time = np.linspace(0, 1e-6, 1001)
+    vout = -0.45 + 30e-6 * time / 1e-6
+    assert measure.drift(time, vout, 0.2e-6, 0.8e-6) == pytest.approx(18e-6, rel=1e-6)
+
+
+def test_drift_has_no_sign():
+    time = np.linspace(0, 1e-6, 1001)
+    falling = 0.45 - 30e-6 * time / 1e-6
+    assert measure.drift(time, falling, 0.2e-6, 0.8e-6) == pytest.approx(18e-6, rel=1e-6)
+
+
+def test_periodic_output_has_no_drift():
+    time = np.linspace(0, 1e-6, 4001)
+    vout = 0.3 + 0.1 * np.sin(2 * np.pi * time / PERIOD)
+    assert measure.drift(time, vout, 0.1955e-6, 0.3955e-6) < 1e-9
+
+
+def test_drift_read_outside_the_record_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.drift(time, np.zeros_like(time), 0.5e-6, 1.2e-6)
+
+
+def test_drift_reads_in_the_wrong_order_fail():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasurementError, match="not after"):
+        measure.drift(time, np.zeros_like(time), 0.8e-6, 0.2e-6)
+
+
+def test_garbled_drift_record_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    vout = np.zeros_like(time)
+    vout[500] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.drift(time, vout, 0.2e-6, 0.8e-6)

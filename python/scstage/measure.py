@@ -11,7 +11,7 @@ import numpy as np
 FULL_SCALE = 0.8
 IDEAL_GAIN = 2.0
 READ_DELAY = 45e-9
-START_SAMPLES = 3
+START_SAMPLES = 20
 DELAY_BOUNDS = (-5e-9, 20e-9)
 SETTLE_BAND = 5e-4
 MIN_STEP = 0.8
@@ -85,6 +85,19 @@ def interpolate(time, signal, instants, what="an instant is"):
             f"{what} outside the record ({time[0]:.6g} s to {time[-1]:.6g} s)"
         )
     return np.interp(instants, time, signal)
+
+
+def drift(time, vout_d, early, late):
+    """Change of the output between two read instants a whole number of periods apart, in volts.
+
+    With the same input at both reads, a stage in its periodic steady state
+    gives the same output, so this is how far it still was from that state.
+    """
+    if not late > early:
+        raise MeasurementError(f"the late read at {late:.6g} s is not after the early one at {early:.6g} s")
+    time, vout_d = check_record(time, vout_d)
+    first, second = interpolate(time, vout_d, [early, late], "a drift read is")
+    return float(abs(second - first))
 
 
 def crossings(time, signal, threshold, rising=True):

@@ -9,7 +9,7 @@ from scstage import measure
 
 CODES = range(32)
 SEARCH_CODES = (8, 24)
-LEVELS = (0.15, -0.15)
+LEVELS = (0.18, -0.18)
 MIN_SPAN = 0.05
 TARGET_GAIN = 2.0
 GAIN_RANGE = (1.9, 2.1)
