@@ -222,14 +222,14 @@ ROWS = [
                           side_by_side("xbop", "xbdp", "xbdn", "xbon")], True),
     ("switch_n", "vss", [side_by_side("xs2bp", "xs2tp", "xs2tn", "xs2bn", ng=1),
                          side_by_side("xs1bp", "xs1tp", "xs1tn", "xs1bn", ng=1)], False),
-    ("switch_p", "vdda", [side_by_side("xs2bpp", "xs2tpp", "xs2tnp", "xs2bnp", ng=1),
-                          side_by_side("xs1bpp", "xs1tpp", "xs1tnp", "xs1bnp", ng=1)], False),
-    ("cascode_p_a", "vdda", [split_pair("xpcp", "xpcn", 8), side_by_side("xbfp", "xbrp", "xbrn", "xbfn")], True),
-    ("cascode_p_b", "vdda", [split_pair("xpcp", "xpcn", 8, flip=True)], True),
-    ("source_p", "vdda", [pair("xplp", "xpln")], True),
-    ("tail", "vdda", [single("xtail", 15), pair("xbtp", "xbtn")], True),
     ("input_a", "vdda", [split_pair("xinp", "xinn", 6)], True),
     ("input_b", "vdda", [split_pair("xinp", "xinn", 6, flip=True)], True),
+    ("cascode_p_a", "vdda", [split_pair("xpcp", "xpcn", 8), side_by_side("xbfp", "xbrp", "xbrn", "xbfn")], True),
+    ("cascode_p_b", "vdda", [split_pair("xpcp", "xpcn", 8, flip=True)], True),
+    ("switch_p", "vdda", [side_by_side("xs2bpp", "xs2tpp", "xs2tnp", "xs2bnp", ng=1),
+                          side_by_side("xs1bpp", "xs1tpp", "xs1tnp", "xs1bnp", ng=1)], False),
+    ("source_p", "vdda", [pair("xplp", "xpln")], True),
+    ("tail", "vdda", [single("xtail", 15), pair("xbtp", "xbtn")], True),
 ]
 GUARDED = ("input_a", "input_b")
 
@@ -261,8 +261,10 @@ class Row:
                 (below if role == "s" else above).append(net)
             if unit.nets["g"] != supply:
                 above.insert(0, unit.nets["g"])
-        self.below = order_nets(below)
-        self.above = order_nets(above)
+        # the second row of a matched set takes the stacks the other way round
+        swap = name.endswith("_b")
+        self.below = order_nets(below, swap)
+        self.above = order_nets(above, swap)
 
     def place(self, y):
         self.y = y
@@ -271,42 +273,52 @@ class Row:
         self.device_y = max(self.bottom_track + 0.9, y + STRIP_WIDTH + 1.0)
         self.tracks = {}
         for k, net in enumerate(self.below):
+            if net is None:
+                continue
             self.tracks.setdefault(net, []).append(self.device_y - 0.9 - k * TRACK_PITCH)
         first_above = self.device_y + self.height + 1.1
         for k, net in enumerate(self.above):
+            if net is None:
+                continue
             self.tracks.setdefault(net, []).append(first_above + k * TRACK_PITCH)
         self.top = first_above + (len(self.above) - 1) * TRACK_PITCH + 0.6
         return self.top
 
 
-def order_nets(nets):
+def order_nets(nets, swap=False):
     ordered = []
     for net in nets:
         if net not in ordered:
             ordered.append(net)
-    # keep mirrored nets on adjacent tracks
-    result = []
-    for net in ordered:
-        if net in result:
-            continue
-        result.append(net)
-        for left, right in MIRRORED_NETS:
-            partner = right if net == left else left if net == right else None
-            if partner in ordered and partner not in result:
-                result.append(partner)
-    return result
+    # mirrored nets go to opposite ends of the stack, never side by side,
+    # because the coupling between them loads each half with twice its value
+    partner = {}
+    for left, right in MIRRORED_NETS:
+        partner[left], partner[right] = right, left
+    lefts = [net for net in ordered if net in partner and net in dict(MIRRORED_NETS)]
+    rights = [partner[net] for net in lefts if partner[net] in ordered]
+    rights += [net for net in ordered if net in partner and net not in lefts and net not in rights]
+    neutral = [net for net in ordered if net not in partner]
+    if lefts and rights and not neutral:
+        neutral = [None]
+    if swap:
+        lefts, rights = rights, lefts
+    return lefts + neutral + rights[::-1]
 
 
 rows = [Row(*spec) for spec in ROWS]
 y = 0.0
-for row in rows:
-    y = row.place(y) + 0.3
-    if row.name == "switch_n":
+guard_top = None
+for index, row in enumerate(rows):
+    if index and row.kind != rows[index - 1].kind:
         y += 2.0
-    if row.name in GUARDED:
-        y += 0.0
-guard_top = y + 0.2
-y = guard_top + STRIP_WIDTH + 1.5
+    y = row.place(y) + 0.3
+    if row.name == GUARDED[-1]:
+        # the next row's tap strip closes the ring
+        guard_top = y = y + 0.2
+if guard_top == y:
+    y += STRIP_WIDTH
+y += 1.5
 
 
 # capacitors, symmetric about the axis
@@ -465,13 +477,16 @@ guarded = [row for row in rows if row.name in GUARDED]
 ring_x = max(max(abs(row.x0), abs(row.x1)) for row in guarded) + 1.5
 ring_y0 = guarded[0].strip_y0
 x_out = supply_x["vdda"] + SUPPLY_WIDTH / 2 + 0.2
-strip(-x_out, guard_top, x_out, guard_top + STRIP_WIDTH, "pmos")
-for x in (-supply_x["vdda"], supply_x["vdda"]):
-    supply_stack(x, guard_top + 0.15, guard_top + STRIP_WIDTH - 0.15)
+if rows[-1].name == GUARDED[-1]:
+    strip(-x_out, guard_top, x_out, guard_top + STRIP_WIDTH, "pmos")
+    for x in (-supply_x["vdda"], supply_x["vdda"]):
+        supply_stack(x, guard_top + 0.15, guard_top + STRIP_WIDTH - 0.15)
 for sign in (-1, 1):
     for lower, upper in zip([row.strip_y0 for row in guarded], [row.strip_y0 for row in guarded[1:]] + [guard_top]):
         x = sign * ring_x
-        strip(x - STRIP_WIDTH / 2, lower + STRIP_WIDTH, x + STRIP_WIDTH / 2, upper, "pmos")
+        # held back from the strips so that the contact arrays keep Cnt.b
+        strip(x - STRIP_WIDTH / 2, lower + STRIP_WIDTH + 0.2, x + STRIP_WIDTH / 2, upper - 0.2, "pmos")
+        box("Activ", x - STRIP_WIDTH / 2, lower + 0.5, x + STRIP_WIDTH / 2, upper + 0.5)
         box("Metal1", x - 0.42, lower + 0.5, x + 0.42, upper + 0.5)
 reach("vdda", guard_top + STRIP_WIDTH)
 
@@ -480,7 +495,7 @@ reach("vdda", guard_top + STRIP_WIDTH)
 
 pmos_rows = [row for row in rows if row.kind == "pmos"]
 well_x = x_out + 0.6
-box("NWell", -well_x, pmos_rows[0].strip_y0 - 0.6, well_x, guard_top + STRIP_WIDTH + 0.6)
+box("NWell", -well_x, pmos_rows[0].strip_y0 - 0.6, well_x, max(pmos_rows[-1].top, guard_top + STRIP_WIDTH) + 0.6)
 
 
 # capacitors with their top and bottom plate stacks
