@@ -170,27 +170,22 @@ def centroid_pattern(count):
     return left + right
 
 
-def pair(a, b, ng=2, flip=False):
-    count = DEVICES[a]["ng"] // ng
+def pair(a, b, part=0, parts=1, ng=2):
+    # part of a matched pair spread over several rows; odd parts swap sides
+    total = DEVICES[a]["ng"] // ng
+    count = total // parts + (1 if part < total % parts else 0)
     pattern = centroid_pattern(count)
-    if flip:
+    if part % 2:
         pattern = ["b" if side == "a" else "a" for side in pattern]
     return [(a if side == "a" else b, ng) for side in pattern]
 
 
-def split_pair(a, b, units, ng=2, flip=False):
-    pattern = centroid_pattern(units)
-    if flip:
-        pattern = ["b" if side == "a" else "a" for side in pattern]
-    return [(a if side == "a" else b, ng) for side in pattern]
+def single(name, ng=2):
+    return [(name, ng)] * (DEVICES[name]["ng"] // ng)
 
 
-def single(name, units, ng=2):
-    return [(name, ng)] * units
-
-
-def side_by_side(*names, ng=2):
-    return [(name, ng) for name in names]
+def side_by_side(*names):
+    return [(name, DEVICES[name]["ng"]) for name in names]
 
 
 def assemble(blocks, supply, dummies):
@@ -215,21 +210,21 @@ def assemble(blocks, supply, dummies):
 # floorplan, bottom to top
 
 ROWS = [
-    ("sink_a", "vss", [split_pair("xsfp", "xsfn", 7)], True),
-    ("sink_b", "vss", [split_pair("xsfp", "xsfn", 7, flip=True)], True),
-    ("sink_c", "vss", [single("xrs", 1), pair("xscp", "xscn")], True),
-    ("cascode_n", "vss", [single("xrc", 1), pair("xncp", "xncn"),
+    ("sink_a", "vss", [pair("xsfp", "xsfn", 0, 2)], True),
+    ("sink_b", "vss", [pair("xsfp", "xsfn", 1, 2)], True),
+    ("sink_c", "vss", [single("xrs"), pair("xscp", "xscn")], True),
+    ("cascode_n", "vss", [single("xrc"), pair("xncp", "xncn"),
                           side_by_side("xbop", "xbdp", "xbdn", "xbon")], True),
-    ("switch_n", "vss", [side_by_side("xs2bp", "xs2tp", "xs2tn", "xs2bn", ng=1),
-                         side_by_side("xs1bp", "xs1tp", "xs1tn", "xs1bn", ng=1)], False),
-    ("input_a", "vdda", [split_pair("xinp", "xinn", 6)], True),
-    ("input_b", "vdda", [split_pair("xinp", "xinn", 6, flip=True)], True),
-    ("cascode_p_a", "vdda", [split_pair("xpcp", "xpcn", 8), side_by_side("xbfp", "xbrp", "xbrn", "xbfn")], True),
-    ("cascode_p_b", "vdda", [split_pair("xpcp", "xpcn", 8, flip=True)], True),
-    ("switch_p", "vdda", [side_by_side("xs2bpp", "xs2tpp", "xs2tnp", "xs2bnp", ng=1),
-                          side_by_side("xs1bpp", "xs1tpp", "xs1tnp", "xs1bnp", ng=1)], False),
+    ("switch_n", "vss", [side_by_side("xs2bp", "xs2tp", "xs2tn", "xs2bn"),
+                         side_by_side("xs1bp", "xs1tp", "xs1tn", "xs1bn")], False),
+    ("input_a", "vdda", [pair("xinp", "xinn", 0, 2)], True),
+    ("input_b", "vdda", [pair("xinp", "xinn", 1, 2)], True),
+    ("cascode_p_a", "vdda", [pair("xpcp", "xpcn", 0, 2), side_by_side("xbfp", "xbrp", "xbrn", "xbfn")], True),
+    ("cascode_p_b", "vdda", [pair("xpcp", "xpcn", 1, 2)], True),
+    ("switch_p", "vdda", [side_by_side("xs2bpp", "xs2tpp", "xs2tnp", "xs2bnp"),
+                          side_by_side("xs1bpp", "xs1tpp", "xs1tnp", "xs1bnp")], False),
     ("source_p", "vdda", [pair("xplp", "xpln")], True),
-    ("tail", "vdda", [single("xtail", 15), pair("xbtp", "xbtn")], True),
+    ("tail", "vdda", [single("xtail"), pair("xbtp", "xbtn")], True),
 ]
 GUARDED = ("input_a", "input_b")
 
