@@ -21,7 +21,7 @@ LAYERS = {
 }
 
 # pitches and clearances, um
-UNIT_GAP = 0.6
+UNIT_GAP = 0.34
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
 COLUMN_WIDTH = 0.4
@@ -227,6 +227,9 @@ ROWS = [
     ("tail", "vdda", [single("xtail"), pair("xbtp", "xbtn")], True),
 ]
 GUARDED = ("input_a", "input_b")
+# rows whose track stacks run the other way, so each mirrored pair of nets is
+# nearer the devices equally often
+SWAPPED = ("sink_b", "input_b", "cascode_p_a", "switch_p")
 
 # nets drawn as mirror images, left side first
 MIRRORED_NETS = [("outp", "outn"), ("foldp", "foldn"), ("gcp", "gcn"), ("srcp", "srcn"),
@@ -256,8 +259,7 @@ class Row:
                 (below if role == "s" else above).append(net)
             if unit.nets["g"] != supply:
                 above.insert(0, unit.nets["g"])
-        # the second row of a matched set takes the stacks the other way round
-        swap = name.endswith("_b")
+        swap = name in SWAPPED
         self.below = order_nets(below, swap)
         self.above = order_nets(above, swap)
 
@@ -374,9 +376,19 @@ for net in needs_column:
         add_column(net, x)
         take(x)
 
-half_width = max(max(abs(row.x0), abs(row.x1)) for row in rows)
-half_width = max(half_width, max(abs(x) for xs in columns.values() for x in xs) + 1.0)
-supply_x = {"vss": half_width + 2.0, "vdda": half_width + 5.0}
+# each supply runs just outside its own rows; vdda may cross the nmos rows in metal3
+column_reach = max(abs(x) for xs in columns.values() for x in xs) + 1.0
+
+
+def outside(kind):
+    return max([column_reach] + [max(abs(row.x0), abs(row.x1)) for row in rows if row.kind == kind])
+
+
+guarded = [row for row in rows if row.name in GUARDED]
+ring_x = max(max(abs(row.x0), abs(row.x1)) for row in guarded) + 1.5
+supply_x = {"vss": outside("nmos") + 2.0, "vdda": max(outside("pmos"), ring_x + 0.5) + 2.0}
+if abs(supply_x["vdda"] - supply_x["vss"]) < SUPPLY_WIDTH + 1.0:
+    supply_x["vdda"] = supply_x["vss"] + SUPPLY_WIDTH + 1.0
 
 
 # devices, gates, source and drain risers
@@ -468,9 +480,6 @@ for row in rows:
 
 # guard ring around the input pair
 
-guarded = [row for row in rows if row.name in GUARDED]
-ring_x = max(max(abs(row.x0), abs(row.x1)) for row in guarded) + 1.5
-ring_y0 = guarded[0].strip_y0
 x_out = supply_x["vdda"] + SUPPLY_WIDTH / 2 + 0.2
 if rows[-1].name == GUARDED[-1]:
     strip(-x_out, guard_top, x_out, guard_top + STRIP_WIDTH, "pmos")
