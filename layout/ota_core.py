@@ -11,8 +11,6 @@ sys.path.insert(0, KLAYOUT_PATH + "/python/pycell4klayout-api/source/python")
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 
-PORTS = "inp inn outp outn vbp vbpc vbnc vbn vocm phi1 phi1_b phi2 phi2_b vdda vss".split()
-
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
@@ -59,7 +57,15 @@ def read_devices(path):
     return devices
 
 
+def read_ports(path, name):
+    for line in open(os.path.join(ROOT, path)):
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+
+
 DEVICES = {**read_devices("spice/ota.spice"), **read_devices("spice/cmfb.spice")}
+PORTS = read_ports("spice/ota_core.spice", "ota_core")
 
 
 # layout and kit cells
@@ -114,15 +120,13 @@ def via2(x, y):
     square("Metal3", x, y, VIA_PAD)
 
 
-# transistor units: a unit is one PCell instance with an even finger count
+# transistor units, one PCell instance each
 
 class Unit:
     def __init__(self, name, ng, mirrored=False, dummy_of=None, supply=None):
-        self.name = name
         self.dummy = dummy_of is not None
         device = DEVICES[dummy_of or name]
-        self.model = device["model"]
-        self.kind = "pmos" if "pmos" in self.model else "nmos"
+        self.kind = "pmos" if "pmos" in device["model"] else "nmos"
         self.finger = device["w"] / device["ng"]
         self.l = device["l"]
         self.ng = ng
@@ -264,10 +268,9 @@ class Row:
         self.above = order_nets(above, swap)
 
     def place(self, y):
-        self.y = y
         self.strip_y0 = y
-        self.bottom_track = y + STRIP_WIDTH + 0.45 + (len(self.below) - 1) * TRACK_PITCH
-        self.device_y = max(self.bottom_track + 0.9, y + STRIP_WIDTH + 1.0)
+        bottom_track = y + STRIP_WIDTH + 0.45 + (len(self.below) - 1) * TRACK_PITCH
+        self.device_y = max(bottom_track + 0.9, y + STRIP_WIDTH + 1.0)
         self.tracks = {}
         for k, net in enumerate(self.below):
             if net is None:
@@ -321,7 +324,6 @@ y += 1.5
 # capacitors, symmetric about the axis
 
 CAP_GAP = 3.0
-caps = {}
 inner = DEVICES["xccp"]["w"]
 outer = DEVICES["xcrp"]["w"]
 cap_y0 = y + 2.5
@@ -516,7 +518,8 @@ for name, (x0, x1) in cap_x.items():
     height = device["l"]
     cell = pcell("cmim", w=um(device["w"]), l=um(height))
     top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(x0, cap_y0)))
-    bottom_x = columns[device["bottom"]][[abs(x - (x1 if x0 < 0 else x0)) < 3 for x in columns[device["bottom"]]].index(True)]
+    inward = x1 if x0 < 0 else x0
+    bottom_x = min(columns[device["bottom"]], key=lambda x: abs(x - inward))
     top_x = columns[device["top"]][0]
     bottom_y = cap_y0 - 0.6 - 1.2
     box("Metal5", bottom_x - 0.5, bottom_y - 0.5, bottom_x + 0.5, cap_y0 - 0.5)
