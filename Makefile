@@ -17,6 +17,7 @@ build/hold_ctrl.vvp: rtl/hold_ctrl.sv
 
 # drawn ota core, from the device sizes in the ota and cmfb netlists
 layout: build/gds/ota_core.gds
+	$(PYTHON_EXE) layout/rule_check.py
 
 build/gds/ota_core.gds: layout/ota_core.py spice/ota.spice spice/cmfb.spice
 	$(PYTHON_EXE) layout/ota_core.py

@@ -58,6 +58,7 @@ for layer, name in [(10, "M2"), (30, "M3"), (50, "M4"), (67, "M5")]:
     rules.append((f"{name}.e", (layer, 0), 0.39, 1.0, 0.24))
 for layer, name in [((8, 0), "M1"), ((10, 0), "M2"), ((30, 0), "M3"), ((50, 0), "M4"), ((67, 0), "M5")]:
     rules.append((f"{name}.f", layer, 10.0, 10.0, 0.60))
+rules.append(("TM2.bR", (134, 0), 5.0, 50.0, 5.0))
 
 for name, (layer, datatype), width, run, space in rules:
     metal = region(layer, datatype)
