@@ -3,8 +3,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 CONFIG := signoff/sc_gain_stage.toml
+CORE_CONFIG := signoff/ota_core.toml
 
-.PHONY: all logic layout sim test pytest signoff clean
+.PHONY: all logic layout extract sim test pytest signoff clean
 
 all: logic
 
@@ -22,13 +23,22 @@ layout: build/gds/ota_core.gds
 build/gds/ota_core.gds: layout/ota_core.py spice/ota.spice spice/cmfb.spice
 	$(PYTHON_EXE) layout/ota_core.py
 
-sim: logic
+# the core as extracted, with its fingers merged into multi-finger devices
+extract: build/extracted/ota_core_merged.spice
+
+build/extracted/ota_core_merged.spice: build/gds/ota_core.gds layout/merge_fingers.py
+	signoff extract $(CORE_CONFIG)
+	$(PYTHON) layout/merge_fingers.py build/extracted/ota_core.spice $@
+
+sim: logic extract
 	signoff sim $(CONFIG) sine --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: logic layout
+# the drawn core first, then the stage that simulates its extraction
+signoff: logic layout extract
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 test: pytest signoff
