@@ -1,15 +1,18 @@
 cmloop: common-mode loop gain in the sampling and amplification phases, Tian's probe at the cmfb gate
 * written by benches/smallsignal_decks.py, edit that script and rerun it
 .include spice/ota.spice
+.include spice/boost.spice
 .include spice/cmfb.spice
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
 .options method=gear reltol=1e-4
 
-* ota and cmfb as wired in ota_core, with the probe in the gate net between them
-* the loop closes inside ota_core, so this deck runs the two schematics even
+* ota, boosters and cmfb as wired in ota_core, with the probe in the gate net
+* the loop closes inside ota_core, so this deck runs the schematics even
 * once ota_core is drawn
-xota xn xp voutp voutn gcm vbp vbpc vbnc ibias vdda vss ota
+xota xn xp voutp voutn gcm gcp gcn foldp foldn fref vbp vbpc vbnc ibias vdda vss ota
+xboostp foldp fref gcp vbp vdda vss boost
+xboostn foldn fref gcn vbp vdda vss boost
 xcmfb voutp voutn vcmfb vocm ibias phi1e phi1e_b phi2g phi2g_b vdda vss cmfb
 vprb gcm vcmfb dc 0 ac 0
 iprb 0 gcm dc 0 ac 0

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures from the wrdata file that a deck leaves in $SIGNOFF_DIR.
 
-Usage: python3 benches/post.py sine|settle|loop|cmloop|hold
+Usage: python3 benches/post.py sine|settle|loop|cmloop|boostloop|hold
 """
 
 import os
@@ -82,14 +82,24 @@ def post_loop(folder):
     return [f"pm_deg = {result.pm_deg:.6g}", f"ugf_mhz = {result.ugf_hz / 1e6:.6g}"]
 
 
+def worst_loop(folder, records):
+    """pm_deg as the smallest margin of several records, then each record's own figures."""
+    results = {label: loop_result(folder / name) for label, name in records.items()}
+    worst = min(results.values(), key=lambda result: result.pm_deg)
+    lines = [f"pm_deg = {worst.pm_deg:.6g}"]
+    for label, result in results.items():
+        lines += [f"pm_{label}_deg = {result.pm_deg:.6g}", f"ugf_{label}_mhz = {result.ugf_hz / 1e6:.6g}"]
+    return lines
+
+
 def post_cmloop(folder):
     """The smaller margin of the sampling-phase and amplification-phase records."""
-    sampling = loop_result(folder / "loop_phi1.dat")
-    amplification = loop_result(folder / "loop.dat")
-    worst = min(sampling, amplification, key=lambda result: result.pm_deg)
-    return [f"pm_deg = {worst.pm_deg:.6g}",
-            f"pm_phi1_deg = {sampling.pm_deg:.6g}", f"ugf_phi1_mhz = {sampling.ugf_hz / 1e6:.6g}",
-            f"pm_phi2_deg = {amplification.pm_deg:.6g}", f"ugf_phi2_mhz = {amplification.ugf_hz / 1e6:.6g}"]
+    return worst_loop(folder, {"phi1": "loop_phi1.dat", "phi2": "loop.dat"})
+
+
+def post_boostloop(folder):
+    """The smaller margin of the two gain-boost loops."""
+    return worst_loop(folder, {"p": "loop_p.dat", "n": "loop_n.dat"})
 
 
 def supply():
@@ -112,7 +122,7 @@ def post_hold(folder):
 
 
 KINDS = {"sine": post_sine, "settle": post_settle, "loop": post_loop, "cmloop": post_cmloop,
-         "hold": post_hold}
+         "boostloop": post_boostloop, "hold": post_hold}
 
 
 def main(arguments):

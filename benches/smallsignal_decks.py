@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
-"""Writes the small-signal decks benches/loop.sp, cmloop.sp and noise.sp.
+"""Writes the small-signal decks benches/loop.sp, cmloop.sp, boostloop.sp and noise.sp.
 
-The three decks share their tie, trim and check blocks, so they are typed out
-here. Edit this script, not the decks, and run it from the project's root.
+The decks share their tie, trim and check blocks, so they are typed out
+here. Edit this script, not the decks, and rerun it. It writes into benches/,
+or into the folder given as its one argument.
 """
 
+import sys
 from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
 GENERATED = "* written by benches/smallsignal_decks.py, edit that script and rerun it\n"
+DECKS = {}
 
 
 def with_note(deck):
@@ -31,6 +34,7 @@ def measures(prefix, time, gate):
         lines.append(f"meas tran {prefix}_{key} find {node} at={time}")
     lines.append(f"meas tran {prefix}_gate find v({gate}) at={time}")
     return "\n".join(lines)
+
 
 def phase_alters(phase):
     sup = "{$start}.supply"
@@ -183,7 +187,7 @@ wrdata loop.dat i1 v1 i2 v2
 .endc
 .end
 """
-(BENCHES / 'loop.sp').write_text(with_note(loop))
+DECKS["loop.sp"] = with_note(loop)
 
 # cmloop
 gate = "vcmfb"
@@ -211,15 +215,18 @@ wrdata {record} i1 v1 i2 v2
 
 cmloop = f"""cmloop: common-mode loop gain in the sampling and amplification phases, Tian's probe at the cmfb gate
 .include spice/ota.spice
+.include spice/boost.spice
 .include spice/cmfb.spice
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
 .options method=gear reltol=1e-4
 
-* ota and cmfb as wired in ota_core, with the probe in the gate net between them
-* the loop closes inside ota_core, so this deck runs the two schematics even
+* ota, boosters and cmfb as wired in ota_core, with the probe in the gate net
+* the loop closes inside ota_core, so this deck runs the schematics even
 * once ota_core is drawn
-xota xn xp voutp voutn gcm vbp vbpc vbnc ibias vdda vss ota
+xota xn xp voutp voutn gcm gcp gcn foldp foldn fref vbp vbpc vbnc ibias vdda vss ota
+xboostp foldp fref gcp vbp vdda vss boost
+xboostn foldn fref gcn vbp vdda vss boost
 xcmfb voutp voutn vcmfb vocm ibias phi1e phi1e_b phi2g phi2g_b vdda vss cmfb
 vprb gcm vcmfb dc 0 ac 0
 iprb 0 gcm dc 0 ac 0
@@ -238,7 +245,70 @@ set wr_singlescale
 {cm_phase(1, "sampling phase", "phi1", ["outcm"], [], "loop_phi1.dat")}{cm_phase(2, "amplification phase", "phi2", ALL, ["gs", "gp", "gn"], "loop.dat")}.endc
 .end
 """
-(BENCHES / 'cmloop.sp').write_text(with_note(cmloop))
+DECKS["cmloop.sp"] = with_note(cmloop)
+
+# boostloop
+gate = "vcmfb"
+def boost_runs(side, probes, record):
+    voltage, current = probes
+    return f"""{tian_runs([voltage], [current])}
+
+* record of the {side} booster
+let v1 = {{$run1}}.gc{side[0]}
+let i1 = {{$run1}}.{voltage}#branch
+let v2 = gc{side[0]}
+let i2 = {voltage}#branch
+wrdata {record} i1 v1 i2 v2
+alter {current} acmag = 0"""
+
+boostloop = f"""boostloop: loop gain of each gain-boost amplifier, Tian's probe at its cascode gate, amplification-phase network
+.include spice/ota.spice
+.include spice/boost.spice
+.include spice/cmfb.spice
+.include spice/wire_loads.spice
+.include benches/smallsignal_network.inc
+.options method=gear reltol=1e-4
+
+* ota, boosters and cmfb as wired in ota_core, with a probe between each
+* booster output and its cascode gate
+xota xn xp voutp voutn vcmfb gcp gcn foldp foldn fref vbp vbpc vbnc ibias vdda vss ota
+xboostp foldp fref bop vbp vdda vss boost
+xboostn foldn fref bon vbp vdda vss boost
+xcmfb voutp voutn vcmfb vocm ibias phi1e phi1e_b phi2g phi2g_b vdda vss cmfb
+vprp gcp bop dc 0 ac 0
+vprn gcn bon dc 0 ac 0
+iprp 0 gcp dc 0 ac 0
+iprn 0 gcn dc 0 ac 0
+
+{ties(gate)}
+
+{START.format(save=SAVE_NODES, gate=gate, extra="gcp gcn vprp#branch vprn#branch")}
+* clocked run, node values at the end of the tenth amplification phase
+tran 0.1n 0.998u
+set clocked = $curplot
+let outcm = (v(voutp) + v(voutn))/2
+{measures("tr", "0.998u", gate)}
+
+* amplification phase held, floating nodes tied to the clocked values
+{phase_alters("phi2")}
+{set_ties("tr")}
+
+* ties corrected for leakage, one plain step and then secant steps
+{trim("tr", ALL)}
+
+* operating point against the clocked run
+{check("tr", gate, "", ["gs", "gp", "gn"])}
+
+* one booster at a time, the other probe left as a plain wire
+set wr_vecnames
+set wr_singlescale
+{boost_runs("positive", ("vprp", "iprp"), "loop_p.dat")}
+
+{boost_runs("negative", ("vprn", "iprn"), "loop_n.dat")}
+.endc
+.end
+"""
+DECKS["boostloop.sp"] = with_note(boostloop)
 
 # noise
 gate = "xcore.vcmfb"
@@ -361,4 +431,21 @@ echo "vn_in_uvrms = $&vn_in_uvrms"
 .endc
 .end
 """
-(BENCHES / 'noise.sp').write_text(with_note(noise))
+DECKS["noise.sp"] = with_note(noise)
+
+
+def main(arguments):
+    if len(arguments) > 1:
+        print("usage: smallsignal_decks.py [folder]", file=sys.stderr)
+        return 2
+    folder = Path(arguments[0]) if arguments else BENCHES
+    if not folder.is_dir():
+        print(f"smallsignal_decks.py: {folder} is not a folder", file=sys.stderr)
+        return 2
+    for name, deck in DECKS.items():
+        (folder / name).write_text(deck)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,5 +1,5 @@
 * folded-cascode ota, pmos input, load-compensated, gain-boosted nmos cascodes
-.subckt ota inp inn outp outn vcmfb vbp vbpc vbnc vbn vdda vss
+.subckt ota inp inn outp outn vcmfb gcp gcn foldp foldn fref vbp vbpc vbnc vbn vdda vss
 
 * every mirrored device has an even finger count, because the kit's odd-ng
 * branch gives about 30% less current at the same geometry
@@ -24,7 +24,7 @@ xscn foldn vcmfb vss vss sg13_lv_nmos w=100u l=2u ng=10
 * in the ota; the boost holds their drains near 0.28 V, clear of their 0.17 V vdsat
 * a quarter of the sink sits on vcmfb, so its gate loads the cmfb caps less
 
-* nmos cascodes, gates driven by the boost amplifiers
+* nmos cascodes, gates driven by the boost amplifiers of ota_core
 xncp outp gcp foldp vss sg13_lv_nmos w=120u l=0.5u ng=12
 xncn outn gcn foldn vss sg13_lv_nmos w=120u l=0.5u ng=12
 * 230 uA at 1.9 uA/um; short, because the boost supplies the output
@@ -46,22 +46,4 @@ xrc vdda vbnc fref vss sg13_lv_nmos w=10u l=1u ng=2
 xrs fref vbn vss vss sg13_lv_nmos w=10u l=2u ng=2
 * 10 uA at the density of the bias cascode, so fref sits where the fold nodes
 * sat without boost
-
-* boost amplifiers, pmos input for the low fold node
-xbtp btp vbp vdda vdda sg13_lv_pmos w=80u l=0.6u ng=8
-xbtn btn vbp vdda vdda sg13_lv_pmos w=80u l=0.6u ng=8
-* 80 uA, 4x the reference
-xbrp bdp fref btp vdda sg13_lv_pmos w=16u l=1u ng=2
-xbfp gcp foldp btp vdda sg13_lv_pmos w=16u l=1u ng=2
-xbrn bdn fref btn vdda sg13_lv_pmos w=16u l=1u ng=2
-xbfn gcn foldn btn vdda sg13_lv_pmos w=16u l=1u ng=2
-* wide enough that the boost tails keep 0.13 V at the slow corners
-xbdp bdp bdp vss vss sg13_lv_nmos w=4u l=1u ng=2
-xbop gcp bdp vss vss sg13_lv_nmos w=4u l=1u ng=2
-xbdn bdn bdn vss vss sg13_lv_nmos w=4u l=1u ng=2
-xbon gcn bdn vss vss sg13_lv_nmos w=4u l=1u ng=2
-* mirror loads, narrow so the diode sits near 0.5 V, well below the cascode gate range
-* the cascode gates carry no added capacitor. one would slow the boost and cut
-* the noise that it forces onto the fold nodes, but 0.5 pF already leaves a
-* doublet tail past 45 ns at ss_hot
 .ends ota

@@ -4,7 +4,9 @@ from types import SimpleNamespace
 
 import pytest
 
+from scstage import measure
 from scstage.wrdata import DataError
+from test_measure import FREQUENCY_SWEEP, probe_runs, two_pole
 
 spec = importlib.util.spec_from_file_location("post", Path(__file__).resolve().parent.parent / "benches" / "post.py")
 post = importlib.util.module_from_spec(spec)
@@ -29,3 +31,57 @@ def test_cmloop_reports_the_smaller_margin_in_either_order(monkeypatch, tmp_path
 def test_cmloop_without_the_sampling_phase_record_fails(tmp_path):
     with pytest.raises(DataError):
         post.post_cmloop(tmp_path)
+
+
+def boost_margins(monkeypatch, positive, negative):
+    results = {"loop_p.dat": SimpleNamespace(pm_deg=positive, ugf_hz=180e6),
+               "loop_n.dat": SimpleNamespace(pm_deg=negative, ugf_hz=190e6)}
+    monkeypatch.setattr(post, "loop_result", lambda path: results[path.name])
+
+
+@pytest.mark.parametrize("positive, negative, worst", [(48.0, 60.0, 48.0), (60.0, 48.0, 48.0)])
+def test_boostloop_reports_the_smaller_margin_in_either_order(monkeypatch, tmp_path, positive, negative, worst):
+    boost_margins(monkeypatch, positive, negative)
+    lines = post.post_boostloop(tmp_path)
+    assert lines[0] == f"pm_deg = {worst:g}"
+    assert f"pm_p_deg = {positive:g}" in lines
+    assert f"pm_n_deg = {negative:g}" in lines
+    assert "ugf_n_mhz = 190" in lines
+
+
+def write_loop_record(path, pole):
+    runs = probe_runs(*two_pole(pole=pole))
+    lines = ["frequency" + "".join(f" {name} {name}" for name in ("i1", "v1", "i2", "v2"))]
+    for row, frequency in enumerate(FREQUENCY_SWEEP):
+        fields = [f"{frequency:.10e}"]
+        for run in runs:
+            fields += [f"{run[row].real:.10e}", f"{run[row].imag:.10e}"]
+        lines.append(" ".join(fields))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_boostloop_from_two_records_takes_the_slower_booster(tmp_path):
+    write_loop_record(tmp_path / "loop_p.dat", 400e6)
+    write_loop_record(tmp_path / "loop_n.dat", 100e6)
+    slow = measure.phase_margin(FREQUENCY_SWEEP, *probe_runs(*two_pole(pole=100e6)))
+    lines = post.post_boostloop(tmp_path)
+    figures = dict(line.split(" = ") for line in lines)
+    assert float(figures["pm_deg"]) == pytest.approx(slow.pm_deg, abs=1e-4)
+    assert float(figures["pm_n_deg"]) == float(figures["pm_deg"])
+    assert float(figures["pm_p_deg"]) > float(figures["pm_n_deg"]) + 5
+
+
+def test_boostloop_with_one_record_missing_fails(tmp_path):
+    write_loop_record(tmp_path / "loop_p.dat", 200e6)
+    with pytest.raises(DataError, match="loop_n.dat"):
+        post.post_boostloop(tmp_path)
+
+
+def test_boostloop_with_a_garbled_record_fails(tmp_path):
+    write_loop_record(tmp_path / "loop_p.dat", 200e6)
+    write_loop_record(tmp_path / "loop_n.dat", 200e6)
+    text = (tmp_path / "loop_n.dat").read_text().splitlines()
+    text[40] = text[40].rsplit(" ", 1)[0] + " nan"
+    (tmp_path / "loop_n.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(DataError):
+        post.post_boostloop(tmp_path)

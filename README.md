@@ -30,8 +30,9 @@ written in SystemVerilog, freezes the stage for a production tester's read.
 | block | file |
 |---|---|
 | folded-cascode OTA | spice/ota.spice |
+| gain-boost amplifier of each NMOS cascode gate | spice/boost.spice |
 | switched-capacitor common-mode feedback | spice/cmfb.spice |
-| OTA core, the cell to be drawn | spice/ota_core.spice |
+| OTA core (OTA, two boost amplifiers, CMFB), the cell to be drawn | spice/ota_core.spice |
 | cascode bias, vcm_x, vocm | spice/bias.spice |
 | sampling network | spice/sampler.spice |
 | trim array | spice/trim_array.spice |
