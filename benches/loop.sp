@@ -29,19 +29,46 @@ let supply = v(vdda)
 alter vtoutcm dc = supply/2 - v(ibias)
 set start = $curplot
 
-* clocked run, node values at the end of the tenth amplification phase
-tran 0.1n 0.998u
+* clocked run past start-up, node values at the end of the 45th amplification phase
+tran 0.1n 4498n
 set clocked = $curplot
 let outcm = (v(voutp) + v(voutn))/2
-meas tran tr_xp find v(xp) at=0.998u
-meas tran tr_xn find v(xn) at=0.998u
-meas tran tr_bsp find v(xsamp.bsp) at=0.998u
-meas tran tr_bsn find v(xsamp.bsn) at=0.998u
-meas tran tr_gs find v(xsamp.xsh.gate) at=0.998u
-meas tran tr_gp find v(xsamp.xfp.gate) at=0.998u
-meas tran tr_gn find v(xsamp.xfn.gate) at=0.998u
-meas tran tr_outcm find outcm at=0.998u
-meas tran tr_gate find v(xcore.vcmfb) at=0.998u
+foreach key xp xn bsp bsn gs gp gn outcm gate
+  let tr_$key = 1e3
+end
+foreach key xp xn bsp bsn gs gp gn outcm gate
+  let was_tr_$key = -1e3
+end
+meas tran tr_xp find v(xp) at=4498n
+meas tran tr_xn find v(xn) at=4498n
+meas tran tr_bsp find v(xsamp.bsp) at=4498n
+meas tran tr_bsn find v(xsamp.bsn) at=4498n
+meas tran tr_gs find v(xsamp.xsh.gate) at=4498n
+meas tran tr_gp find v(xsamp.xfp.gate) at=4498n
+meas tran tr_gn find v(xsamp.xfn.gate) at=4498n
+meas tran tr_outcm find outcm at=4498n
+meas tran tr_gate find v(xcore.vcmfb) at=4498n
+meas tran was_tr_xp find v(xp) at=3998n
+meas tran was_tr_xn find v(xn) at=3998n
+meas tran was_tr_bsp find v(xsamp.bsp) at=3998n
+meas tran was_tr_bsn find v(xsamp.bsn) at=3998n
+meas tran was_tr_gs find v(xsamp.xsh.gate) at=3998n
+meas tran was_tr_gp find v(xsamp.xfp.gate) at=3998n
+meas tran was_tr_gn find v(xsamp.xfn.gate) at=3998n
+meas tran was_tr_outcm find outcm at=3998n
+meas tran was_tr_gate find v(xcore.vcmfb) at=3998n
+
+* largest change of the tied values over the last 5 periods
+let drift_mv = 1e3*max(max(max(max(max(max(max(max(abs(tr_xp - was_tr_xp), abs(tr_xn - was_tr_xn)), abs(tr_bsp - was_tr_bsp)), abs(tr_bsn - was_tr_bsn)), abs(tr_gs - was_tr_gs)), abs(tr_gp - was_tr_gp)), abs(tr_gn - was_tr_gn)), abs(tr_outcm - was_tr_outcm)), abs(tr_gate - was_tr_gate))
+if drift_mv > 1e5
+  echo "Error: a tie value of the clocked run was not measured"
+  quit 1
+end
+echo "drift_mv = $&drift_mv"
+if drift_mv > 1
+  echo "Error: the tied values still move $&drift_mv mV in 5 periods, more than 1 mV, so the stage is not yet periodic"
+  quit 1
+end
 
 * amplification phase held, floating nodes tied to the clocked values
 alter vp1e dc = 0

@@ -46,28 +46,65 @@ let poly_ohm = v(poly)/1n
 let plain_ohm = v(plain)/1n
 set start = $curplot
 
-* clocked run, node values at the end of the tenth sampling and amplification phases
-tran 0.1n 0.998u
+* clocked run past start-up, node values at the end of the 45th sampling and amplification phases
+tran 0.1n 4498n
 set clocked = $curplot
 let outcm = (v(voutp) + v(voutn))/2
-meas tran tr1_xp find v(xp) at=0.948u
-meas tran tr1_xn find v(xn) at=0.948u
-meas tran tr1_bsp find v(xsamp.bsp) at=0.948u
-meas tran tr1_bsn find v(xsamp.bsn) at=0.948u
-meas tran tr1_gs find v(xsamp.xsh.gate) at=0.948u
-meas tran tr1_gp find v(xsamp.xfp.gate) at=0.948u
-meas tran tr1_gn find v(xsamp.xfn.gate) at=0.948u
-meas tran tr1_outcm find outcm at=0.948u
-meas tran tr1_gate find v(xcore.vcmfb) at=0.948u
-meas tran tr2_xp find v(xp) at=0.998u
-meas tran tr2_xn find v(xn) at=0.998u
-meas tran tr2_bsp find v(xsamp.bsp) at=0.998u
-meas tran tr2_bsn find v(xsamp.bsn) at=0.998u
-meas tran tr2_gs find v(xsamp.xsh.gate) at=0.998u
-meas tran tr2_gp find v(xsamp.xfp.gate) at=0.998u
-meas tran tr2_gn find v(xsamp.xfn.gate) at=0.998u
-meas tran tr2_outcm find outcm at=0.998u
-meas tran tr2_gate find v(xcore.vcmfb) at=0.998u
+foreach key xp xn bsp bsn gs gp gn outcm gate
+  let tr1_$key = 1e3
+end
+foreach key outcm xp xn gate
+  let was_tr1_$key = -1e3
+end
+meas tran tr1_xp find v(xp) at=4448n
+meas tran tr1_xn find v(xn) at=4448n
+meas tran tr1_bsp find v(xsamp.bsp) at=4448n
+meas tran tr1_bsn find v(xsamp.bsn) at=4448n
+meas tran tr1_gs find v(xsamp.xsh.gate) at=4448n
+meas tran tr1_gp find v(xsamp.xfp.gate) at=4448n
+meas tran tr1_gn find v(xsamp.xfn.gate) at=4448n
+meas tran tr1_outcm find outcm at=4448n
+meas tran tr1_gate find v(xcore.vcmfb) at=4448n
+meas tran was_tr1_outcm find outcm at=3948n
+meas tran was_tr1_xp find v(xp) at=3948n
+meas tran was_tr1_xn find v(xn) at=3948n
+meas tran was_tr1_gate find v(xcore.vcmfb) at=3948n
+foreach key xp xn bsp bsn gs gp gn outcm gate
+  let tr2_$key = 1e3
+end
+foreach key xp xn bsp bsn gs gp gn outcm gate
+  let was_tr2_$key = -1e3
+end
+meas tran tr2_xp find v(xp) at=4498n
+meas tran tr2_xn find v(xn) at=4498n
+meas tran tr2_bsp find v(xsamp.bsp) at=4498n
+meas tran tr2_bsn find v(xsamp.bsn) at=4498n
+meas tran tr2_gs find v(xsamp.xsh.gate) at=4498n
+meas tran tr2_gp find v(xsamp.xfp.gate) at=4498n
+meas tran tr2_gn find v(xsamp.xfn.gate) at=4498n
+meas tran tr2_outcm find outcm at=4498n
+meas tran tr2_gate find v(xcore.vcmfb) at=4498n
+meas tran was_tr2_xp find v(xp) at=3998n
+meas tran was_tr2_xn find v(xn) at=3998n
+meas tran was_tr2_bsp find v(xsamp.bsp) at=3998n
+meas tran was_tr2_bsn find v(xsamp.bsn) at=3998n
+meas tran was_tr2_gs find v(xsamp.xsh.gate) at=3998n
+meas tran was_tr2_gp find v(xsamp.xfp.gate) at=3998n
+meas tran was_tr2_gn find v(xsamp.xfn.gate) at=3998n
+meas tran was_tr2_outcm find outcm at=3998n
+meas tran was_tr2_gate find v(xcore.vcmfb) at=3998n
+
+* largest change of the tied values over the last 5 periods
+let drift_mv = 1e3*max(max(max(max(max(max(max(max(max(max(max(max(abs(tr1_outcm - was_tr1_outcm), abs(tr1_xp - was_tr1_xp)), abs(tr1_xn - was_tr1_xn)), abs(tr1_gate - was_tr1_gate)), abs(tr2_xp - was_tr2_xp)), abs(tr2_xn - was_tr2_xn)), abs(tr2_bsp - was_tr2_bsp)), abs(tr2_bsn - was_tr2_bsn)), abs(tr2_gs - was_tr2_gs)), abs(tr2_gp - was_tr2_gp)), abs(tr2_gn - was_tr2_gn)), abs(tr2_outcm - was_tr2_outcm)), abs(tr2_gate - was_tr2_gate))
+if drift_mv > 1e5
+  echo "Error: a tie value of the clocked run was not measured"
+  quit 1
+end
+echo "drift_mv = $&drift_mv"
+if drift_mv > 1
+  echo "Error: the tied values still move $&drift_mv mV in 5 periods, more than 1 mV, so the stage is not yet periodic"
+  quit 1
+end
 
 * .noise runs only with every vector saved
 delete all

@@ -27,12 +27,55 @@ NODES = {
 ALL = ["xp", "xn", "bsp", "bsn", "gs", "gp", "gn", "outcm"]
 SAVE_NODES = "xp xn xsamp.bsp xsamp.bsn xsamp.xsh.gate xsamp.xfp.gate xsamp.xfn.gate"
 
-def measures(prefix, time, gate):
+def measures(prefix, time, gate, keys=ALL + ["gate"]):
     lines = []
-    for key in ALL:
-        node = "outcm" if key == "outcm" else NODES[key]
+    for key in keys:
+        node = {"outcm": "outcm", "gate": f"v({gate})"}.get(key, NODES.get(key))
         lines.append(f"meas tran {prefix}_{key} find {node} at={time}")
-    lines.append(f"meas tran {prefix}_gate find v({gate}) at={time}")
+    return "\n".join(lines)
+
+# clocked run past start-up, ended at the 45th amplification phase
+READ_NS = {"phi1": 4448, "phi2": 4498}
+DRIFT_PERIODS = 5
+DRIFT_LIMIT_MV = 1
+DRIFT_KEYS = {"phi1": ["outcm", "xp", "xn"], "phi2": ALL}
+
+
+def clocked_run(reads, gate):
+    """The clocked transient, the tie values read from it and the drift check.
+
+    reads maps each measure prefix to its phase. A failed meas keeps the old
+    value of its vector, so every one starts from a sentinel, and the deck
+    stops before printing a drift made of sentinels.
+    """
+    period_ns = 100
+    stop = max(READ_NS[phase] for phase in reads.values())
+    lines = [f"tran 0.1n {stop}n", "set clocked = $curplot", "let outcm = (v(voutp) + v(voutn))/2"]
+    terms = []
+    for prefix, phase in reads.items():
+        time = READ_NS[phase]
+        earlier = time - DRIFT_PERIODS * period_ns
+        keys = DRIFT_KEYS[phase] + ["gate"]
+        lines += [f"foreach key {' '.join(ALL)} gate", f"  let {prefix}_$key = 1e3", "end",
+                  f"foreach key {' '.join(keys)}", f"  let was_{prefix}_$key = -1e3", "end"]
+        lines.append(measures(prefix, f"{time}n", gate))
+        lines.append(measures(f"was_{prefix}", f"{earlier}n", gate, keys))
+        terms += [f"abs({prefix}_{key} - was_{prefix}_{key})" for key in keys]
+    expression = terms[0]
+    for term in terms[1:]:
+        expression = f"max({expression}, {term})"
+    lines.append(f"""
+* largest change of the tied values over the last {DRIFT_PERIODS} periods
+let drift_mv = 1e3*{expression}
+if drift_mv > 1e5
+  echo "Error: a tie value of the clocked run was not measured"
+  quit 1
+end
+echo "drift_mv = $&drift_mv"
+if drift_mv > {DRIFT_LIMIT_MV}
+  echo "Error: the tied values still move $&drift_mv mV in {DRIFT_PERIODS} periods, more than {DRIFT_LIMIT_MV} mV, so the stage is not yet periodic"
+  quit 1
+end""")
     return "\n".join(lines)
 
 
@@ -158,11 +201,8 @@ iprn 0 gxn dc 0 ac 0 180
 {ties(gate)}
 
 {START.format(save=SAVE_NODES, gate=gate, extra="gxp gxn vprp#branch vprn#branch")}
-* clocked run, node values at the end of the tenth amplification phase
-tran 0.1n 0.998u
-set clocked = $curplot
-let outcm = (v(voutp) + v(voutn))/2
-{measures("tr", "0.998u", gate)}
+* clocked run past start-up, node values at the end of the 45th amplification phase
+{clocked_run({"tr": "phi2"}, gate)}
 
 * amplification phase held, floating nodes tied to the clocked values
 {phase_alters("phi2")}
@@ -234,12 +274,8 @@ iprb 0 gcm dc 0 ac 0
 {ties(gate)}
 
 {START.format(save=SAVE_NODES, gate=gate, extra="gcm vprb#branch")}
-* clocked run, node values at the end of the tenth sampling and amplification phases
-tran 0.1n 0.998u
-set clocked = $curplot
-let outcm = (v(voutp) + v(voutn))/2
-{measures("tr1", "0.948u", gate)}
-{measures("tr2", "0.998u", gate)}
+* clocked run past start-up, node values at the end of the 45th sampling and amplification phases
+{clocked_run({"tr1": "phi1", "tr2": "phi2"}, gate)}
 set wr_vecnames
 set wr_singlescale
 {cm_phase(1, "sampling phase", "phi1", ["outcm"], [], "loop_phi1.dat")}{cm_phase(2, "amplification phase", "phi2", ALL, ["gs", "gp", "gn"], "loop.dat")}.endc
@@ -283,11 +319,8 @@ iprn 0 gcn dc 0 ac 0
 {ties(gate)}
 
 {START.format(save=SAVE_NODES, gate=gate, extra="gcp gcn vprp#branch vprn#branch")}
-* clocked run, node values at the end of the tenth amplification phase
-tran 0.1n 0.998u
-set clocked = $curplot
-let outcm = (v(voutp) + v(voutn))/2
-{measures("tr", "0.998u", gate)}
+* clocked run past start-up, node values at the end of the 45th amplification phase
+{clocked_run({"tr": "phi2"}, gate)}
 
 * amplification phase held, floating nodes tied to the clocked values
 {phase_alters("phi2")}
@@ -343,12 +376,8 @@ iplain 0 plain dc 1n
 rplain plain 0 12.5k
 
 {NOISE_START}
-* clocked run, node values at the end of the tenth sampling and amplification phases
-tran 0.1n 0.998u
-set clocked = $curplot
-let outcm = (v(voutp) + v(voutn))/2
-{measures("tr1", "0.948u", gate)}
-{measures("tr2", "0.998u", gate)}
+* clocked run past start-up, node values at the end of the 45th sampling and amplification phases
+{clocked_run({"tr1": "phi1", "tr2": "phi2"}, gate)}
 
 * .noise runs only with every vector saved
 delete all
