@@ -10,8 +10,116 @@ import sys
 from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
+SPICE = BENCHES.parent / "spice"
 GENERATED = "* written by benches/smallsignal_decks.py, edit that script and rerun it\n"
 DECKS = {}
+
+
+# capacitor sizes from the netlists
+MIM_AREA = 1.5
+MIM_PERIMETER = 0.04
+TRIM_CODE = 16
+
+
+class NetlistError(Exception):
+    pass
+
+
+def subcircuit(path, name):
+    """The instance lines of one subcircuit, each split into fields."""
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt" and fields[1] == name:
+            inside = True
+        elif fields[0].lower() == ".ends" and inside:
+            return lines
+        elif inside:
+            lines.append(fields)
+    raise NetlistError(f"{path}: no subcircuit {name}")
+
+
+def microns(text, where):
+    scale = 1.0
+    if text.endswith("u"):
+        text = text[:-1]
+    else:
+        scale = 1e6
+    try:
+        value = float(text) * scale
+    except ValueError:
+        raise NetlistError(f"{where}: {text!r} is not a length") from None
+    if not value > 0:
+        raise NetlistError(f"{where}: length {value} um is not positive")
+    return value
+
+
+class Mim:
+    """One cap_cmim instance, its w and l in um as the netlist gives them."""
+
+    def __init__(self, path, fields):
+        where = f"{path}: {fields[0]}"
+        if "cap_cmim" not in fields:
+            raise NetlistError(f"{where} is not a cap_cmim")
+        sizes = dict(field.split("=", 1) for field in fields if "=" in field)
+        if "w" not in sizes or "l" not in sizes:
+            raise NetlistError(f"{where} has no w or l")
+        self.w, self.l = microns(sizes["w"], where), microns(sizes["l"], where)
+
+    def expression(self):
+        """Capacitance in fF, as a .param expression that shows the drawn sizes."""
+        w, l = f"{self.w:.10g}", f"{self.l:.10g}"
+        return f"{MIM_AREA}*{w}*{l} + {MIM_PERIMETER}*2*({w} + {l})"
+
+
+def instance(path, lines, name):
+    for fields in lines:
+        if fields[0] == name:
+            return fields
+    raise NetlistError(f"{path}: no instance {name}")
+
+
+def network():
+    """Cs, Cf main and the trim units of the code, read from the sampler and trim array."""
+    sampler_path, trim_path = SPICE / "sampler.spice", SPICE / "trim_array.spice"
+    sampler = subcircuit(sampler_path, "sampler")
+    unit = subcircuit(trim_path, "trim_unit")
+    array = subcircuit(trim_path, "trim_array")
+
+    # units on each bit's switch
+    selected, idle = 0, 0
+    selected_nets = []
+    for fields in array:
+        if fields[-1] != "trim_switch":
+            continue
+        bit = fields[6]
+        if not bit.startswith("trim") or not bit[4:].isdigit():
+            raise NetlistError(f"{trim_path}: {fields[0]} has no trim bit on its sixth node")
+        units = sum(1 for other in array if other[-1] == "trim_unit" and other[3:5] == fields[1:3])
+        if units != 2 ** int(bit[4:]):
+            raise NetlistError(f"{trim_path}: bit {bit} has {units} units, not {2 ** int(bit[4:])}")
+        if TRIM_CODE >> int(bit[4:]) & 1:
+            selected += units
+            selected_nets.append(tuple(fields[1:3]))
+        else:
+            idle += units
+    if selected + idle != 31:
+        raise NetlistError(f"{trim_path}: {selected + idle} trim units, not 31")
+    if len(selected_nets) != 1:
+        raise NetlistError(f"code {TRIM_CODE} sets {len(selected_nets)} bits, the noise deck follows one")
+    return {
+        "sample": Mim(sampler_path, instance(sampler_path, sampler, "xcsp")),
+        "feedback": Mim(sampler_path, instance(sampler_path, sampler, "xcfp")),
+        "unit": Mim(trim_path, instance(trim_path, unit, "xcp")),
+        "selected": selected,
+        "idle": idle,
+        "selected_nets": selected_nets[0],
+    }
+
+
+NETWORK = network()
 
 
 def with_note(deck):
@@ -345,7 +453,7 @@ DECKS["boostloop.sp"] = with_note(boostloop)
 
 # noise
 gate = "xcore.vcmfb"
-NOISE_START = START.format(save=SAVE_NODES, gate=gate, extra="bfp bfn xtrim.u4p xtrim.u4n poly plain").replace("set start = $curplot", "let poly_ohm = v(poly)/1n\nlet plain_ohm = v(plain)/1n\nset start = $curplot")
+NOISE_START = START.format(save=SAVE_NODES, gate=gate, extra="bfp bfn " + " ".join("xtrim." + net for net in NETWORK["selected_nets"]) + " poly plain").replace("set start = $curplot", "let poly_ohm = v(poly)/1n\nlet plain_ohm = v(plain)/1n\nset start = $curplot")
 noise = f"""noise: input-referred differential sampled noise, .noise of the sampling and amplification networks
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
@@ -358,16 +466,16 @@ xcore xn xp voutp voutn vbp vbpc vbnc ibias vocm phi1e phi1e_b phi2g phi2g_b vdd
 
 * charge held on the summing nodes when phi1e opens, over the signal capacitance
 * vq = a*x - (csample*bs + cfeedback*bf + ctrim*u)/csignal, differential, with
-* a = ctot/csignal measured in the deck; caps from the sampler and trim array
-* drawings at code 16
-.param csample = {{1.5*28.23*28.23 + 0.04*4*28.23}}
-.param cfeedback = {{1.5*27.735*27.735 + 0.04*4*27.735}}
-.param ctrim = {{16*(1.5*1.213*1.213 + 0.04*4*1.213)}}
+* a = ctot/csignal measured in the deck; caps in fF from the sampler and trim
+* array netlists at code {TRIM_CODE}
+.param csample = {{{NETWORK["sample"].expression()}}}
+.param cfeedback = {{{NETWORK["feedback"].expression()}}}
+.param ctrim = {{{NETWORK["selected"]}*({NETWORK["unit"].expression()})}}
 .param csignal = {{csample + cfeedback + ctrim}}
 esx qx 0 xp xn 1
 esb qb qx xsamp.bsp xsamp.bsn {{-csample/csignal}}
 esf qf qb bfp bfn {{-cfeedback/csignal}}
-esu vq qf xtrim.u4p xtrim.u4n {{-ctrim/csignal}}
+esu vq qf {" ".join("xtrim." + net for net in NETWORK["selected_nets"])} {{-ctrim/csignal}}
 
 * rppd thermal noise check against a plain resistor of the same size
 ipoly 0 poly dc 1n
@@ -389,7 +497,7 @@ delete all
 alter vsp acmag = 0.5
 alter vsn acmag = 0.5
 ac lin 1 100k 100k
-let bottom = -@esb[gain]*(v(xsamp.bsp) - v(xsamp.bsn)) - @esf[gain]*(v(bfp) - v(bfn)) - @esu[gain]*(v(xtrim.u4p) - v(xtrim.u4n))
+let bottom = -@esb[gain]*(v(xsamp.bsp) - v(xsamp.bsn)) - @esf[gain]*(v(bfp) - v(bfn)) - @esu[gain]*(v(xtrim.{NETWORK["selected_nets"][0]}) - v(xtrim.{NETWORK["selected_nets"][1]}))
 let ctot_ratio = 0
 let ctot_ratio = real(bottom/(v(xp) - v(xn)))
 echo "ctot_ratio = $&ctot_ratio"
@@ -461,6 +569,7 @@ echo "vn_in_uvrms = $&vn_in_uvrms"
 .end
 """
 DECKS["noise.sp"] = with_note(noise)
+
 
 
 def main(arguments):
