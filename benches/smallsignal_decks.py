@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the small-signal decks benches/loop.sp, cmloop.sp, boostloop.sp and noise.sp.
+"""Writes the small-signal decks benches/loop.sp, cmloop.sp, boostloop.sp, noise.sp and core_loop.sp.
 
 The decks share their tie, trim and check blocks, so they are typed out
 here. Edit this script, not the decks, and rerun it. It writes into benches/,
@@ -570,6 +570,117 @@ echo "vn_in_uvrms = $&vn_in_uvrms"
 """
 DECKS["noise.sp"] = with_note(noise)
 
+
+# core_loop
+def capacitors(prefix, count, top, bottom, mim):
+    return "\n".join(f"x{prefix}_{index} {top} {bottom} cap_cmim w={mim.w:.10g}u l={mim.l:.10g}u mm_ok=1"
+                     for index in range(count))
+
+def mim_line(name, top, bottom, mim):
+    return f"{name} {top} {bottom} cap_cmim w={mim.w:.10g}u l={mim.l:.10g}u mm_ok=1"
+
+sample, feedback, unit = NETWORK["sample"], NETWORK["feedback"], NETWORK["unit"]
+core_loop = f"""core_loop: differential loop gain of the ota core alone in the amplification-phase network of kit capacitors, Tian's probe at its inputs
+.include spice/bias.spice
+.options method=gear reltol=1e-4
+
+vdda vdda 0 {{vdd}}
+vss vss 0 0
+ib vdda ibias 20u
+xbias ibias vbnc vbp vbpc vcm_x vocm vdda vss bias
+
+* amplification phase held
+vphi1 phi1 0 0
+vphi1b phi1_b 0 {{vdd}}
+vphi2 phi2 0 {{vdd}}
+vphi2b phi2_b 0 0
+
+* core with a probe in each input; xp feeds the inverting input for voutp
+xcore gxn gxp voutp voutn vbp vbpc vbnc ibias vocm phi1 phi1_b phi2 phi2_b vdda vss ota_core
+vprp gxp xp dc 0 ac 0
+vprn gxn xn dc 0 ac 0 180
+iprp 0 gxp dc 0 ac 0
+iprn 0 gxn dc 0 ac 0 180
+
+* feedback network at code {TRIM_CODE} without its switches, sizes from the sampler and trim array
+* netlists: cs bottom plates shorted, cf main and the selected trim units on the
+* outputs, idle units on vocm
+{mim_line("xcsp", "xp", "bs", sample)}
+{mim_line("xcsn", "xn", "bs", sample)}
+{mim_line("xcfp", "xp", "voutp", feedback)}
+{mim_line("xcfn", "xn", "voutn", feedback)}
+{capacitors("usp", NETWORK["selected"], "xp", "voutp", unit)}
+{capacitors("usn", NETWORK["selected"], "xn", "voutn", unit)}
+{capacitors("uip", NETWORK["idle"], "xp", "vocm", unit)}
+{capacitors("uin", NETWORK["idle"], "xn", "vocm", unit)}
+
+* sar dac stand-in, 2 pF a side
+xclp voutp vss cap_cmim w=36.5u l=36.5u mm_ok=1
+xcln voutn vss cap_cmim w=36.5u l=36.5u mm_ok=1
+
+* output midpoint
+rop voutp ocm 1g noisy=0
+ron voutn ocm 1g noisy=0
+
+* cmfb gate tie
+* the gate follows the output midpoint, less vocm - vbn as the refresh caps
+* set it in steady state, so the dc output common mode is in closed loop. The
+* deck trims vcmoff until that common mode sits at vocm, because the sinks'
+* gate leakage through 1 Gohm moves it by some 80 mV. A b source, since the
+* output terminals of an e source would load the 0.5 Gohm midpoint.
+rtcm xcore.vcmfb tcm 1g noisy=0
+btcm tcm 0 v = v(ocm) + v(ibias) - v(vocm) + v(cmoff)
+vcmoff cmoff 0 0
+
+* shorted cs bottom plates on vocm
+rtbs bs vocm 1g noisy=0
+
+* summing nodes
+* 10 Gohm from each output closes the differential dc loop, as in the loop
+* bench. The deck trims the 1 Gohm tie until the summing-node common mode sits
+* at vcm_x, because the input pair's gate leakage moves it by some 50 mV.
+rfbp voutp xp 10g noisy=0
+rfbn voutn xn 10g noisy=0
+rtxp xp tx 1g noisy=0
+rtxn xn tx 1g noisy=0
+vtx tx 0 {{vdd/6}}
+
+.control
+save voutp voutn xp xn bs vcm_x vocm gxp gxn vprp#branch vprn#branch
+
+* ties corrected for leakage
+op
+repeat 6
+  let tie = @vtx[dc]
+  alter vtx dc = tie - 1.1*((v(xp) + v(xn))/2 - v(vcm_x))
+  let offset = @vcmoff[dc]
+  alter vcmoff dc = offset + (v(voutp) + v(voutn))/2 - v(vocm)
+  op
+end
+
+* operating point against its ties
+let op_error_mv = 1e9
+let op_error_mv = 1e3*max(max(abs((v(xp) + v(xn))/2 - v(vcm_x)), abs(v(bs) - v(vocm))), abs((v(voutp) + v(voutn))/2 - v(vocm)))
+echo "op_error_mv = $&op_error_mv"
+if op_error_mv > 5
+  echo "Error: the operating point is $&op_error_mv mV from its ties, more than 5 mV"
+  quit 1
+end
+
+{tian_runs(["vprp", "vprn"], ["iprp", "iprn"])}
+
+* differential half of each run
+let v1 = ({{$run1}}.gxp - {{$run1}}.gxn)/2
+let i1 = ({{$run1}}.vprp#branch - {{$run1}}.vprn#branch)/2
+let v2 = (gxp - gxn)/2
+let i2 = (vprp#branch - vprn#branch)/2
+set wr_vecnames
+set wr_singlescale
+wrdata loop.dat i1 v1 i2 v2
+.endc
+.end
+"""
+DECKS["core_loop.sp"] = with_note(core_loop)
 
 
 def main(arguments):

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "smallsignal_decks.py"
-DECKS = ["loop.sp", "cmloop.sp", "boostloop.sp", "noise.sp"]
+DECKS = ["loop.sp", "cmloop.sp", "boostloop.sp", "noise.sp", "core_loop.sp"]
 
 spec = importlib.util.spec_from_file_location("smallsignal_decks", SCRIPT)
 decks = importlib.util.module_from_spec(spec)
