@@ -66,7 +66,16 @@ meas tran was_tr_outcm find outcm at=3998n
 meas tran was_tr_gate find v(vcmfb) at=3998n
 
 * largest change of the tied values over the last 5 periods
-let drift_mv = 1e3*max(max(max(max(max(max(max(max(abs(tr_xp - was_tr_xp), abs(tr_xn - was_tr_xn)), abs(tr_bsp - was_tr_bsp)), abs(tr_bsn - was_tr_bsn)), abs(tr_gs - was_tr_gs)), abs(tr_gp - was_tr_gp)), abs(tr_gn - was_tr_gn)), abs(tr_outcm - was_tr_outcm)), abs(tr_gate - was_tr_gate))
+let drift_mv = 0
+let drift_mv = max(drift_mv, 1e3*abs(tr_xp - was_tr_xp))
+let drift_mv = max(drift_mv, 1e3*abs(tr_xn - was_tr_xn))
+let drift_mv = max(drift_mv, 1e3*abs(tr_bsp - was_tr_bsp))
+let drift_mv = max(drift_mv, 1e3*abs(tr_bsn - was_tr_bsn))
+let drift_mv = max(drift_mv, 1e3*abs(tr_gs - was_tr_gs))
+let drift_mv = max(drift_mv, 1e3*abs(tr_gp - was_tr_gp))
+let drift_mv = max(drift_mv, 1e3*abs(tr_gn - was_tr_gn))
+let drift_mv = max(drift_mv, 1e3*abs(tr_outcm - was_tr_outcm))
+let drift_mv = max(drift_mv, 1e3*abs(tr_gate - was_tr_gate))
 if drift_mv > 1e5
   echo "Error: a tie value of the clocked run was not measured"
   quit 1

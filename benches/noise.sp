@@ -95,7 +95,20 @@ meas tran was_tr2_outcm find outcm at=3998n
 meas tran was_tr2_gate find v(xcore.vcmfb) at=3998n
 
 * largest change of the tied values over the last 5 periods
-let drift_mv = 1e3*max(max(max(max(max(max(max(max(max(max(max(max(abs(tr1_outcm - was_tr1_outcm), abs(tr1_xp - was_tr1_xp)), abs(tr1_xn - was_tr1_xn)), abs(tr1_gate - was_tr1_gate)), abs(tr2_xp - was_tr2_xp)), abs(tr2_xn - was_tr2_xn)), abs(tr2_bsp - was_tr2_bsp)), abs(tr2_bsn - was_tr2_bsn)), abs(tr2_gs - was_tr2_gs)), abs(tr2_gp - was_tr2_gp)), abs(tr2_gn - was_tr2_gn)), abs(tr2_outcm - was_tr2_outcm)), abs(tr2_gate - was_tr2_gate))
+let drift_mv = 0
+let drift_mv = max(drift_mv, 1e3*abs(tr1_outcm - was_tr1_outcm))
+let drift_mv = max(drift_mv, 1e3*abs(tr1_xp - was_tr1_xp))
+let drift_mv = max(drift_mv, 1e3*abs(tr1_xn - was_tr1_xn))
+let drift_mv = max(drift_mv, 1e3*abs(tr1_gate - was_tr1_gate))
+let drift_mv = max(drift_mv, 1e3*abs(tr2_xp - was_tr2_xp))
+let drift_mv = max(drift_mv, 1e3*abs(tr2_xn - was_tr2_xn))
+let drift_mv = max(drift_mv, 1e3*abs(tr2_bsp - was_tr2_bsp))
+let drift_mv = max(drift_mv, 1e3*abs(tr2_bsn - was_tr2_bsn))
+let drift_mv = max(drift_mv, 1e3*abs(tr2_gs - was_tr2_gs))
+let drift_mv = max(drift_mv, 1e3*abs(tr2_gp - was_tr2_gp))
+let drift_mv = max(drift_mv, 1e3*abs(tr2_gn - was_tr2_gn))
+let drift_mv = max(drift_mv, 1e3*abs(tr2_outcm - was_tr2_outcm))
+let drift_mv = max(drift_mv, 1e3*abs(tr2_gate - was_tr2_gate))
 if drift_mv > 1e5
   echo "Error: a tie value of the clocked run was not measured"
   quit 1

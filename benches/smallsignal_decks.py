@@ -149,7 +149,7 @@ DRIFT_LIMIT_MV = 1
 DRIFT_KEYS = {"phi1": ["outcm", "xp", "xn"], "phi2": ALL}
 
 
-def clocked_run(reads, gate):
+def clocked_run(reads, gate, step="0.1n"):
     """The clocked transient, the tie values read from it and the drift check.
 
     reads maps each measure prefix to its phase. A failed meas keeps the old
@@ -158,7 +158,7 @@ def clocked_run(reads, gate):
     """
     period_ns = 100
     stop = max(READ_NS[phase] for phase in reads.values())
-    lines = [f"tran 0.1n {stop}n", "set clocked = $curplot", "let outcm = (v(voutp) + v(voutn))/2"]
+    lines = [f"tran {step} {stop}n", "set clocked = $curplot", "let outcm = (v(voutp) + v(voutn))/2"]
     terms = []
     for prefix, phase in reads.items():
         time = READ_NS[phase]
@@ -169,12 +169,12 @@ def clocked_run(reads, gate):
         lines.append(measures(prefix, f"{time}n", gate))
         lines.append(measures(f"was_{prefix}", f"{earlier}n", gate, keys))
         terms += [f"abs({prefix}_{key} - was_{prefix}_{key})" for key in keys]
-    expression = terms[0]
-    for term in terms[1:]:
-        expression = f"max({expression}, {term})"
+    # one max a line, since ngspice takes exponential time over nested max calls
+    largest = "\n".join(f"let drift_mv = max(drift_mv, 1e3*{term})" for term in terms)
     lines.append(f"""
 * largest change of the tied values over the last {DRIFT_PERIODS} periods
-let drift_mv = 1e3*{expression}
+let drift_mv = 0
+{largest}
 if drift_mv > 1e5
   echo "Error: a tie value of the clocked run was not measured"
   quit 1
