@@ -106,9 +106,8 @@ network to the end of the 45th amplification phase before they read their
 ties, so that the ties come from the periodic steady state, and each fails
 when a tied node still moves by more than 1 mV over the last five periods. At
 tt, in one ngspice thread on a shared machine, loop took 112 CPU-seconds,
-cmloop 146, boostloop 117
-and noise 136 at 27 C, against 40, 58 and 64 (boostloop 45) when the ties were
-read at 1 us.
+cmloop 146, boostloop 117 and noise 136 at 27 C, against 40, 58 and 64
+(boostloop 45) when the ties were read at 1 us.
 
 ## Documents
 
