@@ -20,14 +20,14 @@ build/hold_ctrl.vvp: rtl/hold_ctrl.sv
 layout: build/gds/ota_core.gds
 	$(PYTHON_EXE) layout/rule_check.py
 
-build/gds/ota_core.gds: layout/ota_core.py spice/ota.spice spice/cmfb.spice
+build/gds/ota_core.gds: layout/ota_core.py spice/ota.spice spice/boost.spice spice/cmfb.spice spice/ota_core.spice
 	$(PYTHON_EXE) layout/ota_core.py
 
 # the core as extracted, with its fingers merged into multi-finger devices
 extract: build/extracted/ota_core_merged.spice
 
 build/extracted/ota_core_merged.spice: build/gds/ota_core.gds layout/merge_fingers.py
-	signoff extract $(CORE_CONFIG)
+	signoff extract -D merged= $(CORE_CONFIG)
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota_core.spice $@
 
 sim: logic extract

@@ -1,14 +1,125 @@
 #!/usr/bin/env python3
-"""Writes the small-signal decks benches/loop.sp, cmloop.sp and noise.sp.
+"""Writes the small-signal decks benches/loop.sp, cmloop.sp, boostloop.sp, noise.sp and core_loop.sp.
 
-The three decks share their tie, trim and check blocks, so they are typed out
-here. Edit this script, not the decks, and run it from the project's root.
+The decks share their tie, trim and check blocks, so they are typed out
+here. Edit this script, not the decks, and rerun it. It writes into benches/,
+or into the folder given as its one argument.
 """
 
+import sys
 from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
+SPICE = BENCHES.parent / "spice"
 GENERATED = "* written by benches/smallsignal_decks.py, edit that script and rerun it\n"
+DECKS = {}
+
+
+# capacitor sizes from the netlists
+MIM_AREA = 1.5
+MIM_PERIMETER = 0.04
+TRIM_CODE = 16
+
+
+class NetlistError(Exception):
+    pass
+
+
+def subcircuit(path, name):
+    """The instance lines of one subcircuit, each split into fields."""
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt" and fields[1] == name:
+            inside = True
+        elif fields[0].lower() == ".ends" and inside:
+            return lines
+        elif inside:
+            lines.append(fields)
+    raise NetlistError(f"{path}: no subcircuit {name}")
+
+
+def microns(text, where):
+    scale = 1.0
+    if text.endswith("u"):
+        text = text[:-1]
+    else:
+        scale = 1e6
+    try:
+        value = float(text) * scale
+    except ValueError:
+        raise NetlistError(f"{where}: {text!r} is not a length") from None
+    if not value > 0:
+        raise NetlistError(f"{where}: length {value} um is not positive")
+    return value
+
+
+class Mim:
+    """One cap_cmim instance, its w and l in um as the netlist gives them."""
+
+    def __init__(self, path, fields):
+        where = f"{path}: {fields[0]}"
+        if "cap_cmim" not in fields:
+            raise NetlistError(f"{where} is not a cap_cmim")
+        sizes = dict(field.split("=", 1) for field in fields if "=" in field)
+        if "w" not in sizes or "l" not in sizes:
+            raise NetlistError(f"{where} has no w or l")
+        self.w, self.l = microns(sizes["w"], where), microns(sizes["l"], where)
+
+    def expression(self):
+        """Capacitance in fF, as a .param expression that shows the drawn sizes."""
+        w, l = f"{self.w:.10g}", f"{self.l:.10g}"
+        return f"{MIM_AREA}*{w}*{l} + {MIM_PERIMETER}*2*({w} + {l})"
+
+
+def instance(path, lines, name):
+    for fields in lines:
+        if fields[0] == name:
+            return fields
+    raise NetlistError(f"{path}: no instance {name}")
+
+
+def network():
+    """Cs, Cf main and the trim units of the code, read from the sampler and trim array."""
+    sampler_path, trim_path = SPICE / "sampler.spice", SPICE / "trim_array.spice"
+    sampler = subcircuit(sampler_path, "sampler")
+    unit = subcircuit(trim_path, "trim_unit")
+    array = subcircuit(trim_path, "trim_array")
+
+    # units on each bit's switch
+    selected, idle = 0, 0
+    selected_nets = []
+    for fields in array:
+        if fields[-1] != "trim_switch":
+            continue
+        bit = fields[6]
+        if not bit.startswith("trim") or not bit[4:].isdigit():
+            raise NetlistError(f"{trim_path}: {fields[0]} has no trim bit on its sixth node")
+        units = sum(1 for other in array if other[-1] == "trim_unit" and other[3:5] == fields[1:3])
+        if units != 2 ** int(bit[4:]):
+            raise NetlistError(f"{trim_path}: bit {bit} has {units} units, not {2 ** int(bit[4:])}")
+        if TRIM_CODE >> int(bit[4:]) & 1:
+            selected += units
+            selected_nets.append(tuple(fields[1:3]))
+        else:
+            idle += units
+    if selected + idle != 31:
+        raise NetlistError(f"{trim_path}: {selected + idle} trim units, not 31")
+    if len(selected_nets) != 1:
+        raise NetlistError(f"code {TRIM_CODE} sets {len(selected_nets)} bits, the noise deck follows one")
+    return {
+        "sample": Mim(sampler_path, instance(sampler_path, sampler, "xcsp")),
+        "feedback": Mim(sampler_path, instance(sampler_path, sampler, "xcfp")),
+        "unit": Mim(trim_path, instance(trim_path, unit, "xcp")),
+        "selected": selected,
+        "idle": idle,
+        "selected_nets": selected_nets[0],
+    }
+
+
+NETWORK = network()
 
 
 def with_note(deck):
@@ -24,13 +135,57 @@ NODES = {
 ALL = ["xp", "xn", "bsp", "bsn", "gs", "gp", "gn", "outcm"]
 SAVE_NODES = "xp xn xsamp.bsp xsamp.bsn xsamp.xsh.gate xsamp.xfp.gate xsamp.xfn.gate"
 
-def measures(prefix, time, gate):
+def measures(prefix, time, gate, keys=ALL + ["gate"]):
     lines = []
-    for key in ALL:
-        node = "outcm" if key == "outcm" else NODES[key]
+    for key in keys:
+        node = {"outcm": "outcm", "gate": f"v({gate})"}.get(key, NODES.get(key))
         lines.append(f"meas tran {prefix}_{key} find {node} at={time}")
-    lines.append(f"meas tran {prefix}_gate find v({gate}) at={time}")
     return "\n".join(lines)
+
+# clocked run past start-up, ended at the 45th amplification phase
+READ_NS = {"phi1": 4448, "phi2": 4498}
+DRIFT_PERIODS = 5
+DRIFT_LIMIT_MV = 1
+DRIFT_KEYS = {"phi1": ["outcm", "xp", "xn"], "phi2": ALL}
+
+
+def clocked_run(reads, gate, step="0.1n"):
+    """The clocked transient, the tie values read from it and the drift check.
+
+    reads maps each measure prefix to its phase. A failed meas keeps the old
+    value of its vector, so every one starts from a sentinel, and the deck
+    stops before printing a drift made of sentinels.
+    """
+    period_ns = 100
+    stop = max(READ_NS[phase] for phase in reads.values())
+    lines = [f"tran {step} {stop}n", "set clocked = $curplot", "let outcm = (v(voutp) + v(voutn))/2"]
+    terms = []
+    for prefix, phase in reads.items():
+        time = READ_NS[phase]
+        earlier = time - DRIFT_PERIODS * period_ns
+        keys = DRIFT_KEYS[phase] + ["gate"]
+        lines += [f"foreach key {' '.join(ALL)} gate", f"  let {prefix}_$key = 1e3", "end",
+                  f"foreach key {' '.join(keys)}", f"  let was_{prefix}_$key = -1e3", "end"]
+        lines.append(measures(prefix, f"{time}n", gate))
+        lines.append(measures(f"was_{prefix}", f"{earlier}n", gate, keys))
+        terms += [f"abs({prefix}_{key} - was_{prefix}_{key})" for key in keys]
+    # one max a line, since ngspice takes exponential time over nested max calls
+    largest = "\n".join(f"let drift_mv = max(drift_mv, 1e3*{term})" for term in terms)
+    lines.append(f"""
+* largest change of the tied values over the last {DRIFT_PERIODS} periods
+let drift_mv = 0
+{largest}
+if drift_mv > 1e5
+  echo "Error: a tie value of the clocked run was not measured"
+  quit 1
+end
+echo "drift_mv = $&drift_mv"
+if drift_mv > {DRIFT_LIMIT_MV}
+  echo "Error: the tied values still move $&drift_mv mV in {DRIFT_PERIODS} periods, more than {DRIFT_LIMIT_MV} mV, so the stage is not yet periodic"
+  quit 1
+end""")
+    return "\n".join(lines)
+
 
 def phase_alters(phase):
     sup = "{$start}.supply"
@@ -154,11 +309,8 @@ iprn 0 gxn dc 0 ac 0 180
 {ties(gate)}
 
 {START.format(save=SAVE_NODES, gate=gate, extra="gxp gxn vprp#branch vprn#branch")}
-* clocked run, node values at the end of the tenth amplification phase
-tran 0.1n 0.998u
-set clocked = $curplot
-let outcm = (v(voutp) + v(voutn))/2
-{measures("tr", "0.998u", gate)}
+* clocked run past start-up, node values at the end of the 45th amplification phase
+{clocked_run({"tr": "phi2"}, gate)}
 
 * amplification phase held, floating nodes tied to the clocked values
 {phase_alters("phi2")}
@@ -183,7 +335,7 @@ wrdata loop.dat i1 v1 i2 v2
 .endc
 .end
 """
-(BENCHES / 'loop.sp').write_text(with_note(loop))
+DECKS["loop.sp"] = with_note(loop)
 
 # cmloop
 gate = "vcmfb"
@@ -211,15 +363,18 @@ wrdata {record} i1 v1 i2 v2
 
 cmloop = f"""cmloop: common-mode loop gain in the sampling and amplification phases, Tian's probe at the cmfb gate
 .include spice/ota.spice
+.include spice/boost.spice
 .include spice/cmfb.spice
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
 .options method=gear reltol=1e-4
 
-* ota and cmfb as wired in ota_core, with the probe in the gate net between them
-* the loop closes inside ota_core, so this deck runs the two schematics even
+* ota, boosters and cmfb as wired in ota_core, with the probe in the gate net
+* the loop closes inside ota_core, so this deck runs the schematics even
 * once ota_core is drawn
-xota xn xp voutp voutn gcm vbp vbpc vbnc ibias vdda vss ota
+xota xn xp voutp voutn gcm gcp gcn foldp foldn fref vbp vbpc vbnc ibias vdda vss ota
+xboostp foldp fref gcp vbp vdda vss boost
+xboostn foldn fref gcn vbp vdda vss boost
 xcmfb voutp voutn vcmfb vocm ibias phi1e phi1e_b phi2g phi2g_b vdda vss cmfb
 vprb gcm vcmfb dc 0 ac 0
 iprb 0 gcm dc 0 ac 0
@@ -227,22 +382,78 @@ iprb 0 gcm dc 0 ac 0
 {ties(gate)}
 
 {START.format(save=SAVE_NODES, gate=gate, extra="gcm vprb#branch")}
-* clocked run, node values at the end of the tenth sampling and amplification phases
-tran 0.1n 0.998u
-set clocked = $curplot
-let outcm = (v(voutp) + v(voutn))/2
-{measures("tr1", "0.948u", gate)}
-{measures("tr2", "0.998u", gate)}
+* clocked run past start-up, node values at the end of the 45th sampling and amplification phases
+{clocked_run({"tr1": "phi1", "tr2": "phi2"}, gate)}
 set wr_vecnames
 set wr_singlescale
 {cm_phase(1, "sampling phase", "phi1", ["outcm"], [], "loop_phi1.dat")}{cm_phase(2, "amplification phase", "phi2", ALL, ["gs", "gp", "gn"], "loop.dat")}.endc
 .end
 """
-(BENCHES / 'cmloop.sp').write_text(with_note(cmloop))
+DECKS["cmloop.sp"] = with_note(cmloop)
+
+# boostloop
+gate = "vcmfb"
+def boost_runs(side, probes, record):
+    voltage, current = probes
+    return f"""{tian_runs([voltage], [current])}
+
+* record of the {side} booster
+let v1 = {{$run1}}.gc{side[0]}
+let i1 = {{$run1}}.{voltage}#branch
+let v2 = gc{side[0]}
+let i2 = {voltage}#branch
+wrdata {record} i1 v1 i2 v2
+alter {current} acmag = 0"""
+
+boostloop = f"""boostloop: loop gain of each gain-boost amplifier, Tian's probe at its cascode gate, amplification-phase network
+.include spice/ota.spice
+.include spice/boost.spice
+.include spice/cmfb.spice
+.include spice/wire_loads.spice
+.include benches/smallsignal_network.inc
+.options method=gear reltol=1e-4
+
+* ota, boosters and cmfb as wired in ota_core, with a probe between each
+* booster output and its cascode gate
+xota xn xp voutp voutn vcmfb gcp gcn foldp foldn fref vbp vbpc vbnc ibias vdda vss ota
+xboostp foldp fref bop vbp vdda vss boost
+xboostn foldn fref bon vbp vdda vss boost
+xcmfb voutp voutn vcmfb vocm ibias phi1e phi1e_b phi2g phi2g_b vdda vss cmfb
+vprp gcp bop dc 0 ac 0
+vprn gcn bon dc 0 ac 0
+iprp 0 gcp dc 0 ac 0
+iprn 0 gcn dc 0 ac 0
+
+{ties(gate)}
+
+{START.format(save=SAVE_NODES, gate=gate, extra="gcp gcn vprp#branch vprn#branch")}
+* clocked run past start-up, node values at the end of the 45th amplification phase
+{clocked_run({"tr": "phi2"}, gate)}
+
+* amplification phase held, floating nodes tied to the clocked values
+{phase_alters("phi2")}
+{set_ties("tr")}
+
+* ties corrected for leakage, one plain step and then secant steps
+{trim("tr", ALL)}
+
+* operating point against the clocked run
+{check("tr", gate, "", ["gs", "gp", "gn"])}
+
+* one booster at a time, the other probe left as a plain wire
+set wr_vecnames
+set wr_singlescale
+{boost_runs("positive", ("vprp", "iprp"), "loop_p.dat")}
+
+{boost_runs("negative", ("vprn", "iprn"), "loop_n.dat")}
+.endc
+.end
+"""
+DECKS["boostloop.sp"] = with_note(boostloop)
 
 # noise
 gate = "xcore.vcmfb"
-NOISE_START = START.format(save=SAVE_NODES, gate=gate, extra="bfp bfn xtrim.u4p xtrim.u4n poly plain").replace("set start = $curplot", "let poly_ohm = v(poly)/1n\nlet plain_ohm = v(plain)/1n\nset start = $curplot")
+NOISE_START = START.format(save=SAVE_NODES, gate=gate, extra="bfp bfn " + " ".join("xtrim." + net for net in NETWORK["selected_nets"]) + " poly plain").replace("set start = $curplot", "let poly_ohm = v(poly)/1n\nlet plain_ohm = v(plain)/1n\nset start = $curplot")
 noise = f"""noise: input-referred differential sampled noise, .noise of the sampling and amplification networks
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
@@ -255,16 +466,16 @@ xcore xn xp voutp voutn vbp vbpc vbnc ibias vocm phi1e phi1e_b phi2g phi2g_b vdd
 
 * charge held on the summing nodes when phi1e opens, over the signal capacitance
 * vq = a*x - (csample*bs + cfeedback*bf + ctrim*u)/csignal, differential, with
-* a = ctot/csignal measured in the deck; caps from the sampler and trim array
-* drawings at code 16
-.param csample = {{1.5*28.23*28.23 + 0.04*4*28.23}}
-.param cfeedback = {{1.5*27.735*27.735 + 0.04*4*27.735}}
-.param ctrim = {{16*(1.5*1.213*1.213 + 0.04*4*1.213)}}
+* a = ctot/csignal measured in the deck; caps in fF from the sampler and trim
+* array netlists at code {TRIM_CODE}
+.param csample = {{{NETWORK["sample"].expression()}}}
+.param cfeedback = {{{NETWORK["feedback"].expression()}}}
+.param ctrim = {{{NETWORK["selected"]}*({NETWORK["unit"].expression()})}}
 .param csignal = {{csample + cfeedback + ctrim}}
 esx qx 0 xp xn 1
 esb qb qx xsamp.bsp xsamp.bsn {{-csample/csignal}}
 esf qf qb bfp bfn {{-cfeedback/csignal}}
-esu vq qf xtrim.u4p xtrim.u4n {{-ctrim/csignal}}
+esu vq qf {" ".join("xtrim." + net for net in NETWORK["selected_nets"])} {{-ctrim/csignal}}
 
 * rppd thermal noise check against a plain resistor of the same size
 ipoly 0 poly dc 1n
@@ -273,12 +484,8 @@ iplain 0 plain dc 1n
 rplain plain 0 12.5k
 
 {NOISE_START}
-* clocked run, node values at the end of the tenth sampling and amplification phases
-tran 0.1n 0.998u
-set clocked = $curplot
-let outcm = (v(voutp) + v(voutn))/2
-{measures("tr1", "0.948u", gate)}
-{measures("tr2", "0.998u", gate)}
+* clocked run past start-up, node values at the end of the 45th sampling and amplification phases
+{clocked_run({"tr1": "phi1", "tr2": "phi2"}, gate)}
 
 * .noise runs only with every vector saved
 delete all
@@ -290,7 +497,7 @@ delete all
 alter vsp acmag = 0.5
 alter vsn acmag = 0.5
 ac lin 1 100k 100k
-let bottom = -@esb[gain]*(v(xsamp.bsp) - v(xsamp.bsn)) - @esf[gain]*(v(bfp) - v(bfn)) - @esu[gain]*(v(xtrim.u4p) - v(xtrim.u4n))
+let bottom = -@esb[gain]*(v(xsamp.bsp) - v(xsamp.bsn)) - @esf[gain]*(v(bfp) - v(bfn)) - @esu[gain]*(v(xtrim.{NETWORK["selected_nets"][0]}) - v(xtrim.{NETWORK["selected_nets"][1]}))
 let ctot_ratio = 0
 let ctot_ratio = real(bottom/(v(xp) - v(xn)))
 echo "ctot_ratio = $&ctot_ratio"
@@ -361,4 +568,133 @@ echo "vn_in_uvrms = $&vn_in_uvrms"
 .endc
 .end
 """
-(BENCHES / 'noise.sp').write_text(with_note(noise))
+DECKS["noise.sp"] = with_note(noise)
+
+
+# core_loop
+def capacitors(prefix, count, top, bottom, mim):
+    return "\n".join(f"x{prefix}_{index} {top} {bottom} cap_cmim w={mim.w:.10g}u l={mim.l:.10g}u mm_ok=1"
+                     for index in range(count))
+
+def mim_line(name, top, bottom, mim):
+    return f"{name} {top} {bottom} cap_cmim w={mim.w:.10g}u l={mim.l:.10g}u mm_ok=1"
+
+sample, feedback, unit = NETWORK["sample"], NETWORK["feedback"], NETWORK["unit"]
+core_loop = f"""core_loop: differential loop gain of the ota core alone in the amplification-phase network of kit capacitors, Tian's probe at its inputs
+.include spice/bias.spice
+.options method=gear reltol=1e-4
+
+vdda vdda 0 {{vdd}}
+vss vss 0 0
+ib vdda ibias 20u
+xbias ibias vbnc vbp vbpc vcm_x vocm vdda vss bias
+
+* amplification phase held
+vphi1 phi1 0 0
+vphi1b phi1_b 0 {{vdd}}
+vphi2 phi2 0 {{vdd}}
+vphi2b phi2_b 0 0
+
+* core with a probe in each input; xp feeds the inverting input for voutp
+xcore gxn gxp voutp voutn vbp vbpc vbnc ibias vocm phi1 phi1_b phi2 phi2_b vdda vss ota_core
+vprp gxp xp dc 0 ac 0
+vprn gxn xn dc 0 ac 0 180
+iprp 0 gxp dc 0 ac 0
+iprn 0 gxn dc 0 ac 0 180
+
+* feedback network at code {TRIM_CODE} without its switches, sizes from the sampler and trim array
+* netlists: cs bottom plates shorted, cf main and the selected trim units on the
+* outputs, idle units on vocm
+{mim_line("xcsp", "xp", "bs", sample)}
+{mim_line("xcsn", "xn", "bs", sample)}
+{mim_line("xcfp", "xp", "voutp", feedback)}
+{mim_line("xcfn", "xn", "voutn", feedback)}
+{capacitors("usp", NETWORK["selected"], "xp", "voutp", unit)}
+{capacitors("usn", NETWORK["selected"], "xn", "voutn", unit)}
+{capacitors("uip", NETWORK["idle"], "xp", "vocm", unit)}
+{capacitors("uin", NETWORK["idle"], "xn", "vocm", unit)}
+
+* sar dac stand-in, 2 pF a side
+xclp voutp vss cap_cmim w=36.5u l=36.5u mm_ok=1
+xcln voutn vss cap_cmim w=36.5u l=36.5u mm_ok=1
+
+* output midpoint
+rop voutp ocm 1g noisy=0
+ron voutn ocm 1g noisy=0
+
+* cmfb gate tie
+* the gate follows the output midpoint, less vocm - vbn as the refresh caps
+* set it in steady state, so the dc output common mode is in closed loop. The
+* deck trims vcmoff until that common mode sits at vocm, because the sinks'
+* gate leakage through 1 Gohm moves it by some 80 mV. A b source, since the
+* output terminals of an e source would load the 0.5 Gohm midpoint.
+rtcm xcore.vcmfb tcm 1g noisy=0
+btcm tcm 0 v = v(ocm) + v(ibias) - v(vocm) + v(cmoff)
+vcmoff cmoff 0 0
+
+* shorted cs bottom plates on vocm
+rtbs bs vocm 1g noisy=0
+
+* summing nodes
+* 10 Gohm from each output closes the differential dc loop, as in the loop
+* bench. The deck trims the 1 Gohm tie until the summing-node common mode sits
+* at vcm_x, because the input pair's gate leakage moves it by some 50 mV.
+rfbp voutp xp 10g noisy=0
+rfbn voutn xn 10g noisy=0
+rtxp xp tx 1g noisy=0
+rtxn xn tx 1g noisy=0
+vtx tx 0 {{vdd/6}}
+
+.control
+save voutp voutn xp xn bs vcm_x vocm gxp gxn vprp#branch vprn#branch
+
+* ties corrected for leakage
+op
+repeat 6
+  let tie = @vtx[dc]
+  alter vtx dc = tie - 1.1*((v(xp) + v(xn))/2 - v(vcm_x))
+  let offset = @vcmoff[dc]
+  alter vcmoff dc = offset + (v(voutp) + v(voutn))/2 - v(vocm)
+  op
+end
+
+* operating point against its ties
+let op_error_mv = 1e9
+let op_error_mv = 1e3*max(max(abs((v(xp) + v(xn))/2 - v(vcm_x)), abs(v(bs) - v(vocm))), abs((v(voutp) + v(voutn))/2 - v(vocm)))
+echo "op_error_mv = $&op_error_mv"
+if op_error_mv > 5
+  echo "Error: the operating point is $&op_error_mv mV from its ties, more than 5 mV"
+  quit 1
+end
+
+{tian_runs(["vprp", "vprn"], ["iprp", "iprn"])}
+
+* differential half of each run
+let v1 = ({{$run1}}.gxp - {{$run1}}.gxn)/2
+let i1 = ({{$run1}}.vprp#branch - {{$run1}}.vprn#branch)/2
+let v2 = (gxp - gxn)/2
+let i2 = (vprp#branch - vprn#branch)/2
+set wr_vecnames
+set wr_singlescale
+wrdata loop.dat i1 v1 i2 v2
+.endc
+.end
+"""
+DECKS["core_loop.sp"] = with_note(core_loop)
+
+
+def main(arguments):
+    if len(arguments) > 1:
+        print("usage: smallsignal_decks.py [folder]", file=sys.stderr)
+        return 2
+    folder = Path(arguments[0]) if arguments else BENCHES
+    if not folder.is_dir():
+        print(f"smallsignal_decks.py: {folder} is not a folder", file=sys.stderr)
+        return 2
+    for name, deck in DECKS.items():
+        (folder / name).write_text(deck)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -64,7 +64,29 @@ def read_ports(path, name):
             return words[2:]
 
 
-DEVICES = {**read_devices("spice/ota.spice"), **read_devices("spice/cmfb.spice")}
+def read_boosts():
+    """The devices of each boost instance of ota_core, named and wired as drawn.
+
+    The side letter of the instance (xboostp, xboostn) ends each device name
+    and each inner net, so xbt of xboostp is xbtp on net btp.
+    """
+    cell = read_devices("spice/boost.spice")
+    ports = read_ports("spice/boost.spice", "boost")
+    inner = {"tail": "bt", "diode": "bd"}
+    devices = {}
+    for line in open(os.path.join(ROOT, "spice/ota_core.spice")):
+        words = line.split()
+        if len(words) < 2 or words[-1] != "boost":
+            continue
+        side = words[0][-1].lower()
+        nets = dict(zip(ports, words[1:-1]))
+        for name, device in cell.items():
+            devices[name + side] = {key: nets.get(value, inner.get(value, value) + side)
+                                    if key in "dgsb" else value for key, value in device.items()}
+    return devices
+
+
+DEVICES = {**read_devices("spice/ota.spice"), **read_devices("spice/cmfb.spice"), **read_boosts()}
 PORTS = read_ports("spice/ota_core.spice", "ota_core")
 
 

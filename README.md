@@ -30,8 +30,9 @@ written in SystemVerilog, freezes the stage for a production tester's read.
 | block | file |
 |---|---|
 | folded-cascode OTA | spice/ota.spice |
+| gain-boost amplifier of each NMOS cascode gate | spice/boost.spice |
 | switched-capacitor common-mode feedback | spice/cmfb.spice |
-| OTA core, the cell to be drawn | spice/ota_core.spice |
+| OTA core (OTA, two boost amplifiers, CMFB), the cell to be drawn | spice/ota_core.spice |
 | cascode bias, vcm_x, vocm | spice/bias.spice |
 | sampling network | spice/sampler.spice |
 | trim array | spice/trim_array.spice |
@@ -99,6 +100,14 @@ commit of the CI run), about 32 CPU-seconds per simulated microsecond. The
 whole CI run named above took 13 min 48 s on 8 cores, with 88 CPU-minutes;
 `make test` within it took 826 s, of which the sign-off benches took 688 s
 and the planted faults 137 s.
+
+The small-signal decks (loop, cmloop, boostloop, noise) run the clocked
+network to the end of the 45th amplification phase before they read their
+ties, so that the ties come from the periodic steady state, and each fails
+when a tied node still moves by more than 1 mV over the last five periods. At
+tt, in one ngspice thread on a shared machine, loop took 112 CPU-seconds,
+cmloop 146, boostloop 117 and noise 136 at 27 C, against 40, 58 and 64
+(boostloop 45) when the ties were read at 1 us.
 
 ## Documents
 
