@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 CONFIG := signoff/sc_gain_stage.toml
 CORE_CONFIG := signoff/ota_core.toml
 
-.PHONY: all logic layout extract sim test pytest signoff clean
+.PHONY: all logic layout extract sim crossings test pytest signoff clean
 
 all: logic
 
@@ -32,6 +32,10 @@ build/extracted/ota_core_merged.spice: build/gds/ota_core.gds layout/merge_finge
 
 sim: logic extract
 	signoff sim $(CONFIG) sine --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside ci
+crossings: logic extract
+	signoff sim sweeps/crossings.toml settle loop cmloop boostloop core_loop startup --out build/sweeps/crossings
 
 pytest:
 	$(PYTHON) -m pytest -q

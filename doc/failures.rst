@@ -172,3 +172,31 @@ stopped with the operating point 11.4 mV and 10.3 mV from the clocked run.
 The gate of the bootstrapped plate switch and the Cs bottom plate that it
 follows leak into each other, and twelve secant steps on each tie alone did
 not settle them. Forty steps bring the loop bench at ff_hot to 0.2 mV.
+
+Figures read during start-up
+----------------------------
+
+Every whole-stage bench read its figure during the stage's start-up. The
+operating point that ngspice finds at time zero, with both phases low, leaves
+the CMFB capacitors, the summing nodes and the refresh capacitors floating,
+so their charge comes from leakage. At tt it put the output common mode at
+1.10 V and the CMFB gate at 0.14 V, and the SC loop, which removes about a
+quarter of a common-mode error in each period, took about 3 us to pull the
+output common mode within 0.1 mV of its periodic value (a run of the offset
+deck to 6 us at tt, nominal devices). The settle bench, which made its step
+at 1.05 us, and the sine bench, which sampled from 0.3 us, gave start-up
+figures. At ss_hot, where the low output sits near the NMOS cascodes'
+saturation edge, the held differential output still moved by 56 uV between
+samples 12 and 14 with a constant input, because a common-mode error of a few
+mV there moves the differential output by about a sixth of it.
+
+The fixture now holds both bench phases high for the operating point and
+lets phi2 fall in the first nanosecond. With every switch on, the CMFB
+capacitors are charged between vocm and vbn, the summing nodes sit at vcm_x
+and the outputs near the input common mode, so the stage starts within about
+25 mV of its periodic common mode (a run of the offset deck to 3 us at tt).
+Each whole-stage deck reads after 20 periods and prints drift_uv, the change
+of the held output between two reads two periods apart at the same input,
+and stops when it is above 20 uV, a tenth of the 0.05% band of a 0.4 V
+output. The small-signal decks read their ties after 45 periods and stop
+when a tied node moved more than 1 mV over the last five.
