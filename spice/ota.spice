@@ -21,7 +21,7 @@ xsfn foldn vbn vss vss sg13_lv_nmos w=280u l=2u ng=28
 xscn foldn vcmfb vss vss sg13_lv_nmos w=100u l=2u ng=10
 * 380 uA a side, 1.27x the tail so no cascode starves at full slew
 * l=2 lowers their gm/ID to about 13, since their noise current is the largest
-* in the ota; the boost holds their drains near 0.22 V, at least 35 mV above
+* in the ota; the boost holds their drains near 0.24 V, at least 50 mV above
 * their vdsat (0.17 V at 85 C)
 * a quarter of the sink sits on vcmfb, so its gate loads the cmfb caps less
 
@@ -43,10 +43,10 @@ xpcn outn vbpc srcn vdda sg13_lv_pmos w=320u l=1u ng=32
 * w doubled with l keeps the vsg of the bias diode
 
 * fold-node reference, below the bias cascode diode
-xrc vdda vbnc fref vss sg13_lv_nmos w=4u l=1u ng=2
+xrc vdda vbnc fref vss sg13_lv_nmos w=5u l=1u ng=2
 xrs fref vbn vss vss sg13_lv_nmos w=10u l=2u ng=2
-* 10 uA at 2.5 times the density of the bias cascode, so the fold nodes sit
-* near 0.22 V. at the bias cascode's level (0.3 V at ss_hot) the nmos cascodes
+* 10 uA at twice the density of the bias cascode, so the fold nodes sit
+* near 0.24 V. at the bias cascode's level (0.3 V at ss_hot) the nmos cascodes
 * left saturation below about 0.46 V of output, and the boost then settled at
 * its own slow pole, an 8 ns tail
 
