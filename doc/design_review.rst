@@ -140,3 +140,104 @@ holds for the plan. The logic of the stage carries the fix.
      - hold logic bench, both sequences with freeze forced to 1 at power-up
        (failures = 0, hold_logic run at tt). The copy with the plain reset
        fails with "held rose before a fresh sampling phase".
+
+Cases of the third review
+-------------------------
+
+A third reading compared the landed stage with runs made after its start-up
+and found that the sign-off benches read their figures while the stage was
+still starting. The cases below were then worked through on the schematic
+and, where the core is drawn, on its extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, figure
+   * - D1
+     - Every whole-stage bench read during start-up (3.3 to 3.7 us). The
+       settle deck with its step at 4.05 us instead of 1.05 us gave 33.2 ns
+       at ss_cold against 42.8 in sign-off and no figure at ss_hot, and the
+       sine deck gave 0.0117% FS at tt against 0.126%.
+     - high
+     - The fixture holds both phases high for the operating point, so the
+       CMFB capacitors, summing nodes and outputs start at their references.
+       Whole-stage decks read after 20 periods and stop when the held output
+       moves more than 20 uV in two periods at the same input (drift_uv).
+       The small-signal decks tie to values read at 4.45 and 4.5 us and stop
+       when a tied node moved more than 1 mV over five periods. The offset
+       deck reads samples 8 to 10 of the transient.
+     - drift_uv of every whole-stage bench, drift_mv of the small-signal
+       benches. FIGURES_D1
+   * - D2
+     - At ss_hot the settling error decayed with about 8 ns below 3 mV,
+       against about 4 ns for the main settling, and stayed 0.29 mV outside
+       the 0.22 mV band at 48 ns once the step came after start-up.
+     - high
+     - The fold nodes sat near 0.30 V, so at the low output swing the NMOS
+       cascode on that side was 0.12 V into triode, its boost loop fell to a
+       gain of 3 with unity gain at 31 MHz, below the main loop's 35 MHz, and
+       the booster settled at its own output pole (a closed-loop pole and
+       zero at 24 and 30 MHz). The fold-node reference device went from
+       10 um to 5 um, which puts the fold nodes near 0.24 V (design
+       failures, Settling tail at the low output swing).
+     - settle bench with the extracted core, step after start-up: FIGURES_D2
+   * - D3
+     - The two gain-boost amplifiers are feedback amplifiers with no
+       stability bench.
+     - medium
+     - The booster is a cell of its own, placed twice in ota_core, so the
+       boostloop deck can break each loop at the cascode gate and inject
+       with Tian's method in the amplification-phase network.
+     - boostloop bench (boost_phase_margin, at least 45 deg): FIGURES_D3
+   * - D4
+     - Noise at 85 C was 129.3 uVrms against 120.
+     - high
+     - FIX_D4
+     - noise bench at tt, 27 and 85 C: FIGURES_D4
+   * - D5
+     - At ss_cold the held gain at full scale was 0.126% below the gain at
+       half scale, and the trim bench read at 75% of full scale only.
+     - medium
+     - FIX_D5 The trim procedure reads at +-0.18 V in, 90% of full scale.
+     - FIGURES_D5
+   * - D6
+     - The schematic left little margin for the drawn core's wiring: settling
+       40.4 ns at ss_hot during start-up, and no steady-state figure there.
+     - high
+     - Settling aimed at 38 ns or less and loop phase margin at 65 deg or
+       more at every corner before the core was drawn. The estimate with
+       10 fF on each inner net of the core was not run, because the drawn
+       core was extracted first and its own wiring (150 fF on each fold
+       node, 106 fF on each output, 1.46 pF in all) was simulated instead.
+     - FIGURES_D6
+   * - D7
+     - The noise deck typed the sampler's and trim array's capacitor sizes a
+       second time as noise weights.
+     - low
+     - The generator of the small-signal decks reads the capacitors from the
+       sampler and trim array netlists.
+     - test of the generated decks, which compares each committed deck with
+       what the generator writes now; tests of the netlist reading.
+   * - D8
+     - Comments disagreed with their sizes: the PMOS cascodes did not keep the
+       bias diode's vsg, the CMFB refresh capacitors were 96 fF and not
+       48 fF, the sink gate on vcmfb was not 1.6 pF, and the phi1d_b drivers
+       carried more than 150 fF.
+     - low
+     - Each comment now gives the measured figure: srcp 10 mV above the
+       diode's source at tt, 96 fF, 2.5 pF of sink gate at tt (ac run of the
+       two sinks alone), 0.2 to 0.45 pF of TG gate with 0.28 ns edges at
+       ss_cold (transient of the stage). FIX_D8
+     - read against each device once, no run.
+   * - D9
+     - The planted sink fault aimed at settling gives no settling figure,
+       because the patched stage moves the output too little, so sign-off
+       does not count it as caught.
+     - low
+     - FIX_D9
+     - FIGURES_D9

@@ -43,11 +43,11 @@ xetp pe vss pet vddd sg13_lv_pmos w=1u l=0.13u $ always on, stands in for xea1
 xeb1p phi1e_b pet vddd vddd sg13_lv_pmos w=1u l=0.13u $ 10 fF at about the same fanout
 xeb1n phi1e_b pet vss vss sg13_lv_nmos w=0.5u l=0.13u $ 10 fF at about the same fanout
 
-* phi1d, 150 fF
+* phi1d, the input tgs' nmos gates
 xda1p pd_b pd vddd vddd sg13_lv_pmos w=2.6u l=0.13u $ fanout of three into xda2
 xda1n pd_b pd vss vss sg13_lv_nmos w=1.3u l=0.13u $ fanout of three into xda2
-xda2p phi1d pd_b vddd vddd sg13_lv_pmos w=8u l=0.13u $ 150 fF under 0.3 ns at ss_cold
-xda2n phi1d pd_b vss vss sg13_lv_nmos w=4u l=0.13u $ 150 fF under 0.3 ns at ss_cold
+xda2p phi1d pd_b vddd vddd sg13_lv_pmos w=8u l=0.13u $ 0.1 to 0.25 pF with the wire at tt, edges under 0.2 ns at ss_cold
+xda2n phi1d pd_b vss vss sg13_lv_nmos w=4u l=0.13u $ 0.1 to 0.25 pF with the wire at tt, edges under 0.2 ns at ss_cold
 
 * phi1d_b, the input tgs' pmos gates
 xdtn pd vddd pdt vss sg13_lv_nmos w=1.3u l=0.13u $ always on, stands in for xda1
@@ -55,15 +55,15 @@ xdtp pd vss pdt vddd sg13_lv_pmos w=2.6u l=0.13u $ always on, stands in for xda1
 xdb1p phi1d_b pdt vddd vddd sg13_lv_pmos w=8u l=0.13u $ 0.2 to 0.45 pF of gate at tt, edges under 0.3 ns at ss_cold
 xdb1n phi1d_b pdt vss vss sg13_lv_nmos w=4u l=0.13u $ 0.2 to 0.45 pF of gate at tt, edges under 0.3 ns at ss_cold
 
-* phi2g_b, 150 fF
+* phi2g_b, cmfb and bootstrap gates
 xga1p g0 g0b vddd vddd sg13_lv_pmos w=2.6u l=0.13u $ fanout of three into xga2
 xga1n g0 g0b vss vss sg13_lv_nmos w=1.3u l=0.13u $ fanout of three into xga2
-xga2p phi2g_b g0 vddd vddd sg13_lv_pmos w=8u l=0.13u $ 150 fF under 0.3 ns at ss_cold
-xga2n phi2g_b g0 vss vss sg13_lv_nmos w=4u l=0.13u $ 150 fF under 0.3 ns at ss_cold
+xga2p phi2g_b g0 vddd vddd sg13_lv_pmos w=8u l=0.13u $ sized for 150 fF, carries about 45 fF with the wire; 0.1 ns edges at ss_cold
+xga2n phi2g_b g0 vss vss sg13_lv_nmos w=4u l=0.13u $ sized for 150 fF, carries about 45 fF with the wire; 0.1 ns edges at ss_cold
 
-* phi2g, 150 fF
+* phi2g, cmfb and bootstrap gates
 xgtn g0b vddd g0t vss sg13_lv_nmos w=1.3u l=0.13u $ always on, stands in for xga1
 xgtp g0b vss g0t vddd sg13_lv_pmos w=2.6u l=0.13u $ always on, stands in for xga1
-xgb1p phi2g g0t vddd vddd sg13_lv_pmos w=8u l=0.13u $ 150 fF under 0.3 ns at ss_cold
-xgb1n phi2g g0t vss vss sg13_lv_nmos w=4u l=0.13u $ 150 fF under 0.3 ns at ss_cold
+xgb1p phi2g g0t vddd vddd sg13_lv_pmos w=8u l=0.13u $ sized for 150 fF, carries about 40 fF with the wire; 0.13 ns edges at ss_cold
+xgb1n phi2g g0t vss vss sg13_lv_nmos w=4u l=0.13u $ sized for 150 fF, carries about 40 fF with the wire; 0.13 ns edges at ss_cold
 .ends phase_gen
