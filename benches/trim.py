@@ -128,14 +128,13 @@ def deck(title, schedule, data_file, header, netlist, fixture, root=ROOT):
         levels = ["{vdd}" if code[position] else "0" for code in bits]
         lines.append(f"v{name} {name} 0 {step_wave(schedule, levels)}")
 
-    # The DC iterations do not converge on this stage, so they are skipped. The transient
-    # operating point takes 1 ns steps: its default 100 ns failed at ss_cold, and 10 ns
-    # failed at ff_hot with one mismatch sample of the gain-boosted ota.
+    # With both bench phases high at time zero the floating nodes are tied, so the plain
+    # operating point converges. The transient operating point that served before the
+    # fixture did so failed at ss_cold on one mismatch sample of the check transient.
     lines += [
         "",
         ".save v(voutp) v(voutn) v(held)",
         ".control",
-        "optran 0 0 0 1n 10u 0",
         f"tran {TIME_STEP:g} {schedule.stop:.6g}",
         "set wr_vecnames",
         "set wr_singlescale",
