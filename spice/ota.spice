@@ -21,14 +21,15 @@ xsfn foldn vbn vss vss sg13_lv_nmos w=280u l=2u ng=28
 xscn foldn vcmfb vss vss sg13_lv_nmos w=100u l=2u ng=10
 * 380 uA a side, 1.27x the tail so no cascode starves at full slew
 * l=2 lowers their gm/ID to about 13, since their noise current is the largest
-* in the ota; the boost holds their drains near 0.28 V, clear of their 0.17 V vdsat
+* in the ota; the boost holds their drains near 0.2 V, 25 mV above their vdsat
+* at ss_hot
 * a quarter of the sink sits on vcmfb, so its gate loads the cmfb caps less
 
 * nmos cascodes, gates driven by the boost amplifiers
-xncp outp gcp foldp vss sg13_lv_nmos w=120u l=0.5u ng=12
-xncn outn gcn foldn vss sg13_lv_nmos w=120u l=0.5u ng=12
-* 230 uA at 1.9 uA/um; short, because the boost supplies the output
-* resistance, so the gate load and the fold-node capacitance stay small
+xncp outp gcp foldp vss sg13_lv_nmos w=240u l=0.5u ng=24
+xncn outn gcn foldn vss sg13_lv_nmos w=240u l=0.5u ng=24
+* 230 uA at 0.95 uA/um, wide for a low vdsat at the low output extreme (0.34 V
+* at 1.08 V); short, because the boost supplies the output resistance
 
 * pmos current sources
 xplp srcp vbp vdda vdda sg13_lv_pmos w=220u l=0.6u ng=22
@@ -36,11 +37,12 @@ xpln srcn vbp vdda vdda sg13_lv_pmos w=220u l=0.6u ng=22
 * 220 uA, 11x the reference; l=0.6 to match it
 
 * pmos cascodes
-xpcp outp vbpc srcp vdda sg13_lv_pmos w=320u l=1u ng=32
-xpcn outn vbpc srcn vdda sg13_lv_pmos w=320u l=1u ng=32
+xpcp outp vbpc srcp vdda sg13_lv_pmos w=640u l=1u ng=64
+xpcn outn vbpc srcn vdda sg13_lv_pmos w=640u l=1u ng=64
 * l=1 for output resistance, which sets the dc gain with the nmos side boosted;
-* 8x the bias diode's w/l at 11x its current, so srcp sits about 10 mV above
-* the diode's source at tt
+* wide for a low vdsat at the high output extreme (0.74 V at 1.08 V), and at
+* the density of the bias cascode xprc, so the sources copy the reference at
+* its own vds
 
 * fold-node reference, a copy of the bias cascode diode
 xrc vdda vbnc fref vss sg13_lv_nmos w=10u l=1u ng=2
