@@ -4,7 +4,7 @@
 * nmos reference, wide-swing cascode diode; the bench current node is vbn itself
 xnrc ibias vbnc nref vss sg13_lv_nmos w=20u l=1u ng=2
 xnr nref ibias vss vss sg13_lv_nmos w=20u l=2u ng=2
-* 20 uA in 10 um fingers at l=2, as in the ota sinks, which copy it 14x and 5x
+* 20 uA in 10 um fingers at l=2, as in the ota sinks, which copy it 11x and 5x
 
 * nmos cascode gate, vgs plus 0.15 V across rppd
 xpb1 vbnc vbp vdda vdda sg13_lv_pmos w=20u l=0.6u ng=2

@@ -9,38 +9,41 @@ xtail tail vbp vdda vdda sg13_lv_pmos w=300u l=0.6u ng=30
 * 300 uA, 15x the pmos reference at 1 uA/um
 
 * input pair
-xinp foldn inp tail vdda sg13_lv_pmos w=120u l=0.26u ng=24
-xinn foldp inn tail vdda sg13_lv_pmos w=120u l=0.26u ng=24
-* gm/ID about 15 at 1.25 uA/um; short so the summing node sees little gate
+xinp foldn inp tail vdda sg13_lv_pmos w=120u l=0.16u ng=24
+xinn foldp inn tail vdda sg13_lv_pmos w=120u l=0.16u ng=24
+* gm/ID about 18 at 1.35 uA/um; short so the summing node sees little gate
 * capacitance, which would raise the sampled noise more than the pair's gm lowers it
 
 * sinks, fixed part and cm-controlled part
-xsfp foldp vbn vss vss sg13_lv_nmos w=280u l=2u ng=28
+xsfp foldp vbn vss vss sg13_lv_nmos w=220u l=2u ng=22
 xscp foldp vcmfb vss vss sg13_lv_nmos w=100u l=2u ng=10
-xsfn foldn vbn vss vss sg13_lv_nmos w=280u l=2u ng=28
+xsfn foldn vbn vss vss sg13_lv_nmos w=220u l=2u ng=22
 xscn foldn vcmfb vss vss sg13_lv_nmos w=100u l=2u ng=10
-* 380 uA a side, 1.27x the tail so no cascode starves at full slew
-* l=2 lowers their gm/ID to about 13, since their noise current is the largest
+* 320 uA a side, 1.07x the tail; no more, because the sinks' and sources'
+* noise grows with their current against the same input pair gm. the tail's
+* own vds lifts it to about 325 uA, so at full slew one nmos cascode nearly
+* starves, a recovery that the settle bench covers at every corner
+* l=2 lowers their gm/ID to about 14 at tt, since their noise current is the largest
 * in the ota; the boost holds their drains near 0.2 V, 25 mV above their vdsat
 * at ss_hot
-* a quarter of the sink sits on vcmfb, so its gate loads the cmfb caps less
+* 100 uA of the sink sits on vcmfb, so its gate loads the cmfb caps less
 
 * nmos cascodes, gates driven by the boost amplifiers
 xncp outp gcp foldp vss sg13_lv_nmos w=240u l=0.5u ng=24
 xncn outn gcn foldn vss sg13_lv_nmos w=240u l=0.5u ng=24
-* 230 uA at 0.95 uA/um, wide for a low vdsat at the low output extreme (0.34 V
+* 170 uA at 0.7 uA/um, wide for a low vdsat at the low output extreme (0.34 V
 * at 1.08 V); short, because the boost supplies the output resistance
 
 * pmos current sources
-xplp srcp vbp vdda vdda sg13_lv_pmos w=220u l=0.6u ng=22
-xpln srcn vbp vdda vdda sg13_lv_pmos w=220u l=0.6u ng=22
-* 220 uA, 11x the reference; l=0.6 to match it
+xplp srcp vbp vdda vdda sg13_lv_pmos w=160u l=0.6u ng=16
+xpln srcn vbp vdda vdda sg13_lv_pmos w=160u l=0.6u ng=16
+* 160 uA, 8x the reference; l=0.6 to match it
 
 * pmos cascodes
 xpcp outp vbpc srcp vdda sg13_lv_pmos w=640u l=1u ng=64
 xpcn outn vbpc srcn vdda sg13_lv_pmos w=640u l=1u ng=64
 * l=1 for output resistance, which sets the dc gain with the nmos side boosted;
-* wide for a low vdsat at the high output extreme (0.74 V at 1.08 V), and at
+* wide for a low vdsat at the high output extreme (0.74 V at 1.08 V), and near
 * the density of the bias cascode xprc, so the sources copy the reference at
 * its own vds
 
