@@ -91,7 +91,55 @@ noise factor of the sinks and current sources is higher than the budget's
 were simulated and dropped: 0.5 pF on the boost outputs (126.4 uVrms at 85 C,
 settling 46.2 ns at ss_hot) and sinks at 3 um with the PMOS sources at
 1.2 um (120.9 uVrms at 85 C, still 1.1 mV outside the settling band at 48 ns
-at ss_hot). The row stays open.
+at ss_hot). The row stayed open.
+
+The row was met by lowering the noise factor of the OTA. The sinks went from
+380 uA to 320 uA a side and the PMOS current sources from 220 uA to 160 uA,
+which lowers their gm against the pair's, and the input pair went from
+l=0.26 to l=0.16, which takes gate capacitance off the summing nodes and so
+lowers the sampled noise. Together with the headroom fix below, the noise
+bench at tt gives 103.5 uVrms at 27 C and 113.8 uVrms at 85 C. The
+following variants were simulated at 85 C and dropped.
+
+======================================================  ============
+variant, each with the headroom fix                      uVrms, 85 C
+======================================================  ============
+headroom fix alone                                       124.2
+tail at 340 uA, sources at 200 uA                        121.6
+sinks at 340 uA, sources at 180 uA                       119.9
+sinks at 340 uA, sources at 180 uA, pair at l=0.16       115.7
+sinks at 320 uA, sources at 160 uA                       117.7
+the same with the pair at 160 um                         118.5
+the same with the pair at l=0.2                          115.0
+======================================================  ============
+
+The wider pair lowered the amplification-phase noise but raised the sampled
+noise by more, through its gate capacitance.
+
+Compression at full scale at 1.08 V
+-----------------------------------
+
+At ss_hot the held gain for a full-scale input (0.4 V differential) was
+0.39% below the gain at half scale, and 0.10% below at ss_cold (linearity
+bench, code 16). The fold nodes sat at 0.28 to 0.30 V, so at the low output
+extreme (0.34 V a side at 1.08 V) the NMOS cascode had about 0.05 V across
+it against a Vdsat near 0.15 V. The PMOS cascode at the high extreme
+(0.74 V) was in triode as well, because its current source took 0.26 V. A DC
+sweep of the OTA alone at ss_hot gave 39 dB of incremental gain at the
+extremes against 61 dB at the centre.
+
+The NMOS cascode bias resistor went from 48 um to 29 um, which moves the
+fold nodes and the drains of every NMOS reference to about 0.2 V together,
+so the sinks still copy the reference at its own Vds. The PMOS cascode bias
+resistor went from 48 um to 30 um, and the reference cascode xprc took the
+density and length of the OTA's PMOS cascodes (60 um at 1 um), so the
+current sources sit near 0.2 V and copy the reference at its Vds. Both
+output cascodes are twice as wide, for a lower Vdsat. The linearity bench
+then gives 0.027% at ss_hot and 0.005% at ss_cold with the noise change
+above. A first attempt that lowered only the boost amplifiers' fold-node
+reference left the sinks at a lower Vds than the reference that they copy,
+which moved the output common mode 24 mV up at ss_hot and left 0.09% of
+compression there.
 
 Settling tail of the boosted cascodes
 -------------------------------------
