@@ -152,6 +152,23 @@ halving the length of the boost mirror did not change it. The
 sine bench at tt went from 0.048% to 0.132% FS in the same run, with Cf main
 still at its earlier 27.70 um side.
 
+The cause was found once the step came after start-up, when the stage at
+ss_hot stayed 0.29 mV outside the band at 48 ns with a time constant of 7 to
+8 ns below 3 mV. It is the output swing, not a doublet at the balanced
+point. An ac run of the OTA, boosters and bias in the amplification-phase
+network at ss_hot gave the boost loop a unity gain of 165 MHz against 44 MHz
+for the main loop with the outputs balanced. With one output at 0.34 V, the
+low end of the swing, the fold nodes at 0.30 V left that side's NMOS cascode
+0.12 V into triode. Its boost loop gain fell from 10.7 to 3.0 with unity gain
+at 31 MHz, and the closed loop showed a pole and zero at 24 and 30 MHz, so
+the booster settled at its own output pole. A first fix narrowed the
+fold-node reference device from 10 um to 5 um, which put the fold nodes near
+0.24 V and gave 36.1 ns at ss_hot with the step after start-up (settle deck
+with the step 30 periods later). The stage now takes the fold nodes to 0.2 V
+through the bias instead (Compression at full scale at 1.08 V), with the
+reference device back at 10 um, and the settle bench at ss_hot gives the
+figure in the design review (D2).
+
 Hold bench frozen during start-up
 ---------------------------------
 
