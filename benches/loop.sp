@@ -30,7 +30,7 @@ alter vtoutcm dc = supply/2 - v(ibias)
 set start = $curplot
 
 * clocked run past start-up, node values at the end of the 45th amplification phase
-tran 0.1n 4498n
+tran 0.1n 4498n 0 0.2n
 set clocked = $curplot
 let outcm = (v(voutp) + v(voutn))/2
 foreach key xp xn bsp bsn gs gp gn outcm gate

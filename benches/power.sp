@@ -6,8 +6,8 @@ power: whole stage at 10 MS/s with a full-scale sine, supply and bench current
 .include benches/stage_fixture.inc
 .options method=gear reltol=1e-4
 
-* the -1 dBFS sine rests at its negative peak over the first 20 samples
-vsig sd 0 sin(0 0.1783 312.5k 2u 0 -90)
+* the -1 dBFS sine rests at its negative peak over the first 12 samples
+vsig sd 0 sin(0 0.1783 312.5k 1.2u 0 -90)
 vhold hold_req 0 0
 vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
 vt4 trim4 0 {vdd}
@@ -19,14 +19,14 @@ vt0 trim0 0 0
 * the bench current comes out of vdda, so the two supplies carry all of it
 .save v(vdda) v(vddd) i(vdda) i(vddd) v(voutp) v(voutn)
 .control
-tran 0.1n 3u
+tran 0.1n 2.2u
 let vout_d = v(voutp) - v(voutn)
 
-* drift, the output of samples 17 and 19 at the negative peak
+* drift, the output of samples 9 and 11 at the negative peak
 let early = 1
 let late = -1
-meas tran early find vout_d at=1.7955u
-meas tran late find vout_d at=1.9955u
+meas tran early find vout_d at=0.9955u
+meas tran late find vout_d at=1.1955u
 let drift_uv = 1e6*abs(late - early)
 echo "drift_uv = $&drift_uv"
 if drift_uv > 20
@@ -35,7 +35,7 @@ if drift_uv > 20
 end
 
 let pin = v(vdda) * (-i(vdda)) + v(vddd) * (-i(vddd))
-meas tran pavg avg pin from=2u to=3u
+meas tran pavg avg pin from=1.2u to=2.2u
 if pavg > 0
   let power_mw = pavg * 1e3
   print power_mw

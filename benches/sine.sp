@@ -1,4 +1,4 @@
-sine: whole stage, -1 dBFS 312.5 kHz sine, 32 samples after 20 at its negative peak
+sine: whole stage, -1 dBFS 312.5 kHz sine, 32 samples after 12 at its negative peak
 .param period=100n
 .include spice/sc_gain_stage.spice
 .include spice/wire_loads.spice
@@ -6,11 +6,11 @@ sine: whole stage, -1 dBFS 312.5 kHz sine, 32 samples after 20 at its negative p
 .include benches/stage_fixture.inc
 .options method=gear reltol=1e-4
 
-* 0.178 V differential amplitude, one period over samples 20 to 51
+* 0.178 V differential amplitude, one period over samples 12 to 43
 * the input rests at the negative peak until the sine starts, so the drift
 * reads see the output near its low extreme, where it depends most on the
 * output common mode
-vsig sd 0 sin(0 0.1783 312.5k 2u 0 -90)
+vsig sd 0 sin(0 0.1783 312.5k 1.2u 0 -90)
 
 * run, not held, code 16
 vhold hold_req 0 0
@@ -23,17 +23,17 @@ vt0 trim0 0 0
 
 .save v(sp) v(sn) v(voutp) v(voutn) v(p1) v(p2)
 .control
-tran 0.1n 5.25u
+tran 0.1n 4.45u
 let vin_d = v(sp) - v(sn)
 let vout_d = v(voutp) - v(voutn)
 let phi1 = v(p1)
 let phi2 = v(p2)
 
-* drift, the held output of samples 17 and 19 at the negative peak
+* drift, the held output of samples 9 and 11 at the negative peak
 let early = 1
 let late = -1
-meas tran early find vout_d at=1.7955u
-meas tran late find vout_d at=1.9955u
+meas tran early find vout_d at=0.9955u
+meas tran late find vout_d at=1.1955u
 let drift_uv = 1e6*abs(late - early)
 echo "drift_uv = $&drift_uv"
 if drift_uv > 20

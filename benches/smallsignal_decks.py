@@ -149,7 +149,7 @@ DRIFT_LIMIT_MV = 1
 DRIFT_KEYS = {"phi1": ["outcm", "xp", "xn"], "phi2": ALL}
 
 
-def clocked_run(reads, gate, step="0.1n"):
+def clocked_run(reads, gate, step="0.1n", largest_step="0.2n"):
     """The clocked transient, the tie values read from it and the drift check.
 
     reads maps each measure prefix to its phase. A failed meas keeps the old
@@ -158,7 +158,9 @@ def clocked_run(reads, gate, step="0.1n"):
     """
     period_ns = 100
     stop = max(READ_NS[phase] for phase in reads.values())
-    lines = [f"tran {step} {stop}n", "set clocked = $curplot", "let outcm = (v(voutp) + v(voutn))/2"]
+    # the largest step is bounded because the cmloop deck stopped with too small a
+    # step at 3.25 us at tt when ngspice chose its own
+    lines = [f"tran {step} {stop}n 0 {largest_step}", "set clocked = $curplot", "let outcm = (v(voutp) + v(voutn))/2"]
     terms = []
     for prefix, phase in reads.items():
         time = READ_NS[phase]

@@ -20,7 +20,7 @@ from scstage import measure, trim  # noqa: E402
 from scstage.wrdata import DataError, column, read_wrdata  # noqa: E402
 
 PERIOD = 100e-9
-START = 2.0e-6
+START = 1.2e-6
 CYCLE = 1.0e-6
 REQUEST_OFFSET = 25e-9
 RELEASE = 750e-9
@@ -29,7 +29,7 @@ RESET_END = 0.2e-6
 EDGE = 0.5e-9
 LEVEL_EDGE = 1e-9
 TIME_STEP = 1e-9
-DRIFT_READS = (1.7955e-6, 1.9955e-6)
+DRIFT_READS = (0.9955e-6, 1.1955e-6)
 DRIFT_LIMIT = 20e-6
 
 STAGE_FILES = ("spice/sc_gain_stage.spice", "spice/wire_loads.spice", "spice/hold_ctrl.spice")

@@ -166,11 +166,11 @@ and, where the core is drawn, on its extraction.
      - high
      - The fixture holds both phases high for the operating point, so the
        CMFB capacitors, summing nodes and outputs start at their references.
-       Whole-stage decks read after 20 periods and stop when the held output
+       Whole-stage decks read after 12 periods and stop when the held output
        moves more than 20 uV in two periods at the same input (drift_uv).
        The small-signal decks tie to values read at 4.45 and 4.5 us and stop
-       when a tied node moved more than 1 mV over five periods. The offset
-       deck reads samples 8 to 10 of the transient.
+       when a tied node moved more than 1 mV over five periods. The offset deck reads samples 8 to 10 of
+       the transient, with the same drift check.
      - drift_uv of every whole-stage bench, drift_mv of the small-signal
        benches. FIGURES_D1
    * - D2

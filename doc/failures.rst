@@ -260,8 +260,15 @@ lets phi2 fall in the first nanosecond. With every switch on, the CMFB
 capacitors are charged between vocm and vbn, the summing nodes sit at vcm_x
 and the outputs near the input common mode, so the stage starts within about
 25 mV of its periodic common mode (a run of the offset deck to 3 us at tt).
-Each whole-stage deck reads after 20 periods and prints drift_uv, the change
+Each whole-stage deck reads after 12 periods and prints drift_uv, the change
 of the held output between two reads two periods apart at the same input,
 and stops when it is above 20 uV, a tenth of the 0.05% band of a 0.4 V
-output. The small-signal decks read their ties after 45 periods and stop
-when a tied node moved more than 1 mV over the last five.
+output. At 20 periods the drift figures of a whole sign-off run were 0.4 uV
+at most, and at 12 periods the settle bench gives 6.6 uV at ss_hot. The
+small-signal decks read their ties after 45 periods and stop when a tied node
+moved more than 1 mV over the last five. A shorter version that started the
+small-signal network with both phases high and read after 30 periods failed
+at ss_cold, where the held sampling phase of the cmloop deck converged 170 mV
+from the clocked run, so it was dropped. The clocked run of the cmloop deck
+at tt stopped with too small a time step at 3.25 us, which a largest step of
+0.2 ns avoids.
