@@ -12,6 +12,12 @@ vsn sn cm dc 0 ac 0 180
 rinp sp vinp 1k
 rinn sn vinn 1k
 
+* source and pad capacitance at the stage's inputs. without it the clocked run
+* stopped with too small a time step, in trouble at vinp, at the first phase-2
+* edge at ss, 85 C with the bcs passives and at 3.25 us at tt
+cinp vinp 0 0.2p
+cinn vinn 0 0.2p
+
 ib vdda ibias 20u
 
 * gated phases through 50 ohm, phi1d 0.3 ns after phi1e

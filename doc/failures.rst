@@ -270,5 +270,9 @@ moved more than 1 mV over the last five. A shorter version that started the
 small-signal network with both phases high and read after 30 periods failed
 at ss_cold, where the held sampling phase of the cmloop deck converged 170 mV
 from the clocked run, so it was dropped. The clocked run of the cmloop deck
-at tt stopped with too small a time step at 3.25 us, which a largest step of
-0.2 ns avoids.
+at tt stopped with too small a time step at 3.25 us, and that of the loop
+deck at ss, 85 C with the bcs passives at the first phase-2 edge, both in
+trouble at vinp, which in the small-signal network sees only the 1 kohm leg
+and the TGs. A largest step of 0.2 ns cured the first but not the second.
+0.2 pF of source and pad capacitance on each input took the second past
+300 ns, and the decks keep both the bound and the capacitance.
