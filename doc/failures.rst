@@ -273,6 +273,14 @@ from the clocked run, so it was dropped. The clocked run of the cmloop deck
 at tt stopped with too small a time step at 3.25 us, and that of the loop
 deck at ss, 85 C with the bcs passives at the first phase-2 edge, both in
 trouble at vinp, which in the small-signal network sees only the 1 kohm leg
-and the TGs. A largest step of 0.2 ns cured the first but not the second.
-0.2 pF of source and pad capacitance on each input took the second past
-300 ns, and the decks keep both the bound and the capacitance.
+and the TGs. A largest step of 0.2 ns cured the first but not the second,
+and 0.2 pF of source capacitance on each input took the second past 300 ns,
+but the whole CI run that followed stopped the boostloop deck at tt in the
+same way at 4.35 us. That deck ran through with 2 pF on each input, with the
+clocked run at reltol 1e-3 and with trapezoidal integration; reltol 1e-3
+then failed the drift check of the loop and noise decks at tt (1.3 and
+3.7 mV), so the inputs carry 2 pF and the step bound stays. The noise
+bench at tt then gives 107.7 and 118.3 uVrms at 27 and 85 C, against 107.4
+and 117.8 with 0.2 pF (runs of the noise bench at tt before and after), and
+the loop decks see no change, because the TGs are off in the amplification
+phase.
