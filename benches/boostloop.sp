@@ -5,6 +5,7 @@ boostloop: loop gain of each gain-boost amplifier, Tian's probe at its cascode g
 .include spice/cmfb.spice
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
+.param csource=2p
 .options method=gear reltol=1e-4
 
 * ota, boosters and cmfb as wired in ota_core, with a probe between each

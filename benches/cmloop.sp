@@ -5,6 +5,7 @@ cmloop: common-mode loop gain in the sampling and amplification phases, Tian's p
 .include spice/cmfb.spice
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
+.param csource=0.2p
 .options method=gear reltol=1e-4
 
 * ota, boosters and cmfb as wired in ota_core, with the probe in the gate net

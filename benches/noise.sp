@@ -2,6 +2,7 @@ noise: input-referred differential sampled noise, .noise of the sampling and amp
 * written by benches/smallsignal_decks.py, edit that script and rerun it
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
+.param csource=0.2p
 .options method=gear reltol=1e-4
 .options sparse
 

@@ -294,11 +294,25 @@ alter vtoutcm dc = supply/2 - v(ibias)
 set start = $curplot
 """
 
+# source capacitance at the stage's inputs, each deck's own. the clocked runs
+# stopped with too small a step near a phase-2 edge, in trouble at vinp, with
+# none (cmloop at tt, loop at ss, 85 C, bcs) and with 0.2 pF (boostloop at tt),
+# and 2 pF put the cmloop deck's sampling-phase operating point at ss_cold
+# 270 mV from its clocked run, so each deck keeps a value that ran at every
+# corner in a whole CI run
+SOURCE_PF = {"loop": 0.2, "cmloop": 0.2, "boostloop": 2, "noise": 0.2}
+
+
+def source(name):
+    return f".param csource={SOURCE_PF[name]:g}p"
+
+
 # loop
 gate = "xcore.vcmfb"
 loop = f"""loop: differential loop gain of the amplification-phase network, Tian's probe at the ota inputs
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
+{source("loop")}
 .options method=gear reltol=1e-4
 
 * ota with a probe in each input; xp feeds the inverting input for voutp
@@ -369,6 +383,7 @@ cmloop = f"""cmloop: common-mode loop gain in the sampling and amplification pha
 .include spice/cmfb.spice
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
+{source("cmloop")}
 .options method=gear reltol=1e-4
 
 * ota, boosters and cmfb as wired in ota_core, with the probe in the gate net
@@ -413,6 +428,7 @@ boostloop = f"""boostloop: loop gain of each gain-boost amplifier, Tian's probe 
 .include spice/cmfb.spice
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
+{source("boostloop")}
 .options method=gear reltol=1e-4
 
 * ota, boosters and cmfb as wired in ota_core, with a probe between each
@@ -459,6 +475,7 @@ NOISE_START = START.format(save=SAVE_NODES, gate=gate, extra="bfp bfn " + " ".jo
 noise = f"""noise: input-referred differential sampled noise, .noise of the sampling and amplification networks
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
+{source("noise")}
 .options method=gear reltol=1e-4
 .options sparse
 

@@ -12,11 +12,9 @@ vsn sn cm dc 0 ac 0 180
 rinp sp vinp 1k
 rinn sn vinn 1k
 
-* source capacitance at the stage's inputs. with none or 0.2 pF the clocked
-* run stopped with too small a time step at a phase-2 edge, in trouble at
-* vinp. it adds about 0.5 uVrms to the noise at 85 C
-cinp vinp 0 2p
-cinn vinn 0 2p
+* source capacitance at the stage's inputs, csource from the deck
+cinp vinp 0 {csource}
+cinn vinn 0 {csource}
 
 ib vdda ibias 20u
 

@@ -279,8 +279,13 @@ but the whole CI run that followed stopped the boostloop deck at tt in the
 same way at 4.35 us. That deck ran through with 2 pF on each input, with the
 clocked run at reltol 1e-3 and with trapezoidal integration; reltol 1e-3
 then failed the drift check of the loop and noise decks at tt (1.3 and
-3.7 mV), so the inputs carry 2 pF and the step bound stays. The noise
-bench at tt then gives 107.7 and 118.3 uVrms at 27 and 85 C, against 107.4
-and 117.8 with 0.2 pF (runs of the noise bench at tt before and after), and
-the loop decks see no change, because the TGs are off in the amplification
-phase.
+3.7 mV). With 2 pF on the inputs of every deck, the next whole CI run
+passed the boostloop deck at every corner but put the cmloop deck's held
+sampling phase at ss_cold 270 mV from its clocked run, an operating point
+that ngspice reached only through its transient fallback. Each deck now sets
+its own source capacitance to a value with which it ran at every corner in a
+whole CI run: 2 pF for boostloop, 0.2 pF for loop, cmloop and noise. The
+step bound stays. This leaves the clocked runs of the small-signal network
+numerically fragile, and a change to the network can bring the failure back.
+With 2 pF the noise bench at tt gave 107.7 and 118.3 uVrms at 27 and 85 C,
+against 107.4 and 117.8 with 0.2 pF.
