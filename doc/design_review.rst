@@ -147,7 +147,9 @@ Cases of the third review
 A third reading compared the landed stage with runs made after its start-up
 and found that the sign-off benches read their figures while the stage was
 still starting. The cases below were then worked through on the schematic
-and, where the core is drawn, on its extraction.
+and, where the core is drawn, on its extraction. "Whole CI run" below is the
+run of `.ci/run` on a clean clone of commit "Each small-signal deck sets its
+own source capacitance" on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +174,12 @@ and, where the core is drawn, on its extraction.
        when a tied node moved more than 1 mV over five periods. The offset deck reads samples 8 to 10 of
        the transient, with the same drift check.
      - drift_uv of every whole-stage bench, drift_mv of the small-signal
-       benches. FIGURES_D1
+       benches. Largest drift in the whole CI run: settle 6.6 uV,
+       sine 2.7 uV, offset 2.0 uV, trim 0.85 uV, settle20 0.5 uV, hold and
+       power 0.1 uV (limit 20 uV), and 0.2 mV in the small-signal decks
+       (limit 1 mV), in the whole CI run. With the start at the periodic state and the later
+       design changes, the sine bench at tt gives 0.025% FS and the settle
+       bench at ss_cold 26.6 ns (whole CI run).
    * - D2
      - At ss_hot the settling error decayed with about 8 ns below 3 mV,
        against about 4 ns for the main settling, and stayed 0.29 mV outside
@@ -185,7 +192,10 @@ and, where the core is drawn, on its extraction.
        zero at 24 and 30 MHz). The fold-node reference device went from
        10 um to 5 um, which puts the fold nodes near 0.24 V (design
        failures, Settling tail at the low output swing).
-     - settle bench with the extracted core, step after start-up: FIGURES_D2
+     - settle bench with the extracted core, step after start-up: 26.2, 26.6, 31.2 and
+       25.2 ns at tt, ss_cold, ss_hot and ff_hot (whole CI run). With the
+       first fix alone, on the first drawn core, 28.9, 29.9, 36.6 and 27.7 ns
+       (settle bench at the four corners).
    * - D3
      - The two gain-boost amplifiers are feedback amplifiers with no
        stability bench.
@@ -193,18 +203,36 @@ and, where the core is drawn, on its extraction.
      - The booster is a cell of its own, placed twice in ota_core, so the
        boostloop deck can break each loop at the cascode gate and inject
        with Tian's method in the amplification-phase network.
-     - boostloop bench (boost_phase_margin, at least 45 deg): FIGURES_D3
+     - boostloop bench (boost_phase_margin, at least 45 deg): 69.4, 69.0,
+       71.0 and 70.7 deg at tt, ss_cold, ss_hot and ff_hot (whole CI run),
+       69.3 to 72.2 deg at the crossings.
    * - D4
      - Noise at 85 C was 129.3 uVrms against 120.
      - high
-     - FIX_D4
-     - noise bench at tt, 27 and 85 C: FIGURES_D4
+     - The sinks went from 380 to 320 uA a side and the PMOS current sources
+       from 220 to 160 uA, which lowers their noise against the pair's, and
+       the input pair went from 0.26 um to 0.16 um, which takes gate
+       capacitance off the summing nodes (design failures, Noise above the
+       limit, with the variants that were dropped).
+     - noise bench at tt, 27 and 85 C: 107.4 and 117.8 uVrms with the
+       extracted core (whole CI run), 103.5 and 113.8 uVrms with the core's
+       schematic (noise bench at tt). The aim of 114 uVrms at 85 C is met on
+       the schematic only; the drawn core's wiring adds about 4 uVrms.
    * - D5
      - At ss_cold the held gain at full scale was 0.126% below the gain at
        half scale, and the trim bench read at 75% of full scale only.
      - medium
-     - FIX_D5 The trim procedure reads at +-0.18 V in, 90% of full scale.
-     - FIGURES_D5
+     - The bias puts the fold nodes and the PMOS current sources near 0.2 V
+       (shorter rppd under both cascode bias diodes, the PMOS reference
+       cascode at the density of the OTA's), and both output cascodes are
+       twice as wide (design failures, Compression at full scale at 1.08 V).
+       The trim procedure reads at +-0.18 V in, 90% of full scale.
+     - linearity bench (not in CI, no locked row), which stops when the
+       full-scale gain is more than 0.05% below the half-scale gain:
+       0.005% at ss_cold, 0.027% at ss_hot, 0.0035% at tt and 0.0034% at
+       ff_hot with the core's schematic (linearity runs at each corner). Trim
+       bench at 90% of full scale: gain error 0.049% at most,
+       codes 16 and 17 (whole CI run).
    * - D6
      - The schematic left little margin for the drawn core's wiring: settling
        40.4 ns at ss_hot during start-up, and no steady-state figure there.
@@ -214,7 +242,9 @@ and, where the core is drawn, on its extraction.
        10 fF on each inner net of the core was not run, because the drawn
        core was extracted first and its own wiring (150 fF on each fold
        node, 106 fF on each output, 1.46 pF in all) was simulated instead.
-     - FIGURES_D6
+     - settle and loop benches with the extracted core: settling 25.2 to
+       31.2 ns and phase margin 81.9 to 83.5 deg over the four corners
+       (whole CI run), against 38 ns and 65 deg.
    * - D7
      - The noise deck typed the sampler's and trim array's capacitor sizes a
        second time as noise weights.
@@ -232,12 +262,88 @@ and, where the core is drawn, on its extraction.
      - Each comment now gives the measured figure: srcp 10 mV above the
        diode's source at tt, 96 fF, 2.5 pF of sink gate at tt (ac run of the
        two sinks alone), 0.2 to 0.45 pF of TG gate with 0.28 ns edges at
-       ss_cold (transient of the stage). FIX_D8
+       ss_cold (transient of the stage). The phase generator's other lines
+       were measured the same way (phi1d 0.1 to 0.25 pF, phi2g about 40 fF,
+       phi2g_b about 45 fF with the wire), and every other comment in the
+       netlists was read once against its device.
      - read against each device once, no run.
    * - D9
      - The planted sink fault aimed at settling gives no settling figure,
        because the patched stage moves the output too little, so sign-off
        does not count it as caught.
      - low
-     - FIX_D9
-     - FIGURES_D9
+     - None in the design. With the drift check the patched stage is refused
+       earlier, because it never reaches a periodic state, and the same now
+       holds for the sine bench, which caught the patch before. Both entries
+       stay listed as misses with the reason. Three other slips were tried
+       on the schematic and dropped, because none moved a row past its
+       limit: one NMOS cascode at 5 um instead of 0.5 um (loop 69.6 deg at
+       tt), the boost tail at 8 um instead of 80 um (settling 41.2 ns at
+       ss_hot) and the bootstrapped switch at 0.6 um instead of 6 um (loop
+       75.7 deg at tt). A fourth, one Cf at a tenth of its length, was also
+       refused at the sine bench's drift check (28 uV at tt).
+     - faults check of the whole CI run: both entries listed, neither
+       caught.
+
+Crossings of the ranges
+-----------------------
+
+The ranges of the specification allow corners beyond the four of sign-off.
+Each block's shortest bench was run once at four of them, outside CI, with
+``make crossings`` (sweeps/crossings.toml), on the extracted core after the
+headroom and noise rework: ss transistors at 1.08 V with the bcs passives at
+-40 C and 85 C, ff transistors at 1.08 V and 85 C with the bcs passives, and
+ff transistors at 1.32 V and 85 C with the wcs passives. The small-signal
+figures other than the loop bench's at ss_hot_bcs were made before the
+0.2 pF of source capacitance went into the small-signal network. The loop
+bench at ss_hot_bcs first stopped with too small a time step at the first
+phase-2 edge; the figure below is from the rerun with that capacitance
+(design failures, Figures read during start-up).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
+     - limit
+     - ss_cold_bcs
+     - ss_hot_bcs
+     - ff_hot_low
+     - ff_hot_wcs
+   * - settle, settle_ns
+     - at most 45
+     - 22.6
+     - 25.3
+     - 25.3
+     - 30.0
+   * - loop, pm_deg
+     - at least 60
+     - 81.2
+     - 81.6
+     - 81.7
+     - 83.5
+   * - cmloop, pm_deg
+     - at least 45
+     - 90.3
+     - 87.7
+     - 88.4
+     - 89.7
+   * - boostloop, pm_deg
+     - at least 45
+     - 69.3
+     - 72.0
+     - 72.2
+     - 69.7
+   * - core_loop, pm_deg
+     - at least 60
+     - 82.3
+     - 82.4
+     - 82.3
+     - 83.9
+   * - startup, settle_us
+     - at most 10
+     - 3.70
+     - 3.40
+     - 3.30
+     - 2.80
+
+Nothing misses at the crossings, so no case was added as a row.

@@ -8,6 +8,16 @@ os.environ.setdefault("KLAYOUT_PATH", KLAYOUT_PATH)
 sys.path.insert(0, KLAYOUT_PATH + "/python")
 sys.path.insert(0, KLAYOUT_PATH + "/python/pycell4klayout-api/source/python")
 
+import atexit
+import shutil
+import tempfile
+
+# the kit's pcell library writes its preprocessed modules under one fixed name
+# in the temporary folder, so two builds at once (planted-fault copies) broke
+# each other there. each build gets a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="ota_core_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 

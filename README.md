@@ -22,7 +22,7 @@ written in SystemVerilog, freezes the stage for a production tester's read.
  vinp, vinn --> [sampler: input TGs, Cs, Cf, top-plate and phase-2 switches] <--> [trim_array]
                           |  summing nodes xp, xn          voutp, voutn --> 2 pF each
                           v                                     ^
-                    [ota_core: ota + cmfb] ---------------------+
+                    [ota_core: ota, 2 boost, cmfb] -------------+
                           ^
  ibias 20 uA --> [bias: cascode bias, vcm_x, vocm]
 ```
@@ -32,7 +32,7 @@ written in SystemVerilog, freezes the stage for a production tester's read.
 | folded-cascode OTA | spice/ota.spice |
 | gain-boost amplifier of each NMOS cascode gate | spice/boost.spice |
 | switched-capacitor common-mode feedback | spice/cmfb.spice |
-| OTA core (OTA, two boost amplifiers, CMFB), the cell to be drawn | spice/ota_core.spice |
+| OTA core (OTA, two boost amplifiers, CMFB), the drawn cell | spice/ota_core.spice |
 | cascode bias, vcm_x, vocm | spice/bias.spice |
 | sampling network | spice/sampler.spice |
 | trim array | spice/trim_array.spice |
@@ -40,77 +40,98 @@ written in SystemVerilog, freezes the stage for a production tester's read.
 | stage top | spice/sc_gain_stage.spice |
 | estimated wiring | spice/wire_loads.spice |
 | hold logic | rtl/hold_ctrl.sv, co-simulated through spice/hold_ctrl.spice |
+| drawn OTA core, klayout.db script | layout/ota_core.py |
+| parallel fingers of the extraction merged | layout/merge_fingers.py |
 | trim procedure | python/scstage/trim.py |
 | measurements of the benches | python/scstage/measure.py |
 
 ## Results
 
-Figures from the schematic of every block, with the kit's junction areas and
-the estimated wire loads, at the corners of the specification (tt 1.2 V 27 C;
-ss 1.08 V at -40 C and 85 C with the wcs passives; ff 1.32 V 85 C with the
-bcs passives). No figure comes from a layout. Every figure below is from one
-run: the whole CI run of 2026-12-25 on a clean clone of commit "Centre the
-trim at code 16" (`.ci/run`, which runs `signoff run
-signoff/sc_gain_stage.toml`), which ended SIGNOFF OPEN.
+Figures of the whole stage at the corners of the specification (tt 1.2 V
+27 C; ss 1.08 V at -40 C and 85 C with the wcs passives; ff 1.32 V 85 C with
+the bcs passives), read in the stage's periodic steady state. The OTA core
+(OTA, boost amplifiers and CMFB) is the drawn cell, extracted by Magic with
+capacitance only, its parallel fingers merged; the bias, sampler, trim array
+and phase generator are schematics with the kit's junction areas and the
+estimated wire loads. The cmloop and boostloop decks wire the OTA, boost and
+CMFB schematics themselves, because their probes sit inside the core, so
+their figures are from the schematic. Every figure below is from one run:
+the whole CI run of 2026-12-25 on a clean clone of commit "Each
+small-signal deck sets its own source capacitance" (`.ci/run`, which runs `signoff run` on signoff/ota_core.toml and then on
+signoff/sc_gain_stage.toml), which ended SIGNOFF PASS for the core and
+SIGNOFF OPEN for the stage.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| settling of a 0.8 V step to 0.05%, ns | at most 45 | 27.3 | 42.8 | 40.4 | 26.9 | met on the schematic |
-| loop phase margin, deg | at least 60 | 85.5 | 85.3 | 86.0 | 84.9 | met on the schematic |
-| gain error after trim, %, worst of 3 samples (code) | at most 0.1 | 0.021 (16) | 0.045 (16) | 0.034 (14) | 0.029 (16) | met on the schematic |
-| output offset sigma before trim, mV, 30 samples | at most 6 | 2.49 | | | | met on the schematic |
-| input-referred noise, uVrms, 27 C / 85 C (.noise estimate) | at most 120 | 118.8 / 129.3 | | | | missed at 85 C, open |
-| droop in hold over 10 us, mV | at most 0.4 | | | | 0.010 | met on the schematic |
-| power at 10 MS/s, mW | at most 2 | 1.24 | | | | met on the schematic |
-| sine error at code 16, % FS | at most 0.5 | 0.126 | 0.335 | 0.137 | 0.021 | met on the schematic |
-| CMFB loop phase margin, deg | at least 45 | 91.7 | 91.1 | 90.8 | 92.0 | met on the schematic |
-| start-up, us | at most 10 | 3.50 | 3.70 | 3.40 | 3.30 | met on the schematic |
-| hold logic bench failures / unknowns after reset | 0 | 0 / 0 | | | | met |
-| settling at 20 MS/s, ns (stretch) | at most 22.5 | no figure, 2.1 mV out at the end of the phase | | | | open |
-| model agreement, SNDR on the model, hold logic flow | | | | | | not built |
+| settling of a 0.8 V step to 0.05%, ns | at most 45 | 26.2 | 26.6 | 31.2 | 25.2 | extracted core |
+| loop phase margin, deg | at least 60 | 83.2 | 82.6 | 83.5 | 81.9 | extracted core |
+| OTA core loop phase margin, deg (ota_core) | at least 60 | 83.7 | 83.7 | 84.4 | 82.2 | extracted core |
+| gain-boost loop phase margin, deg | at least 45 | 69.4 | 69.0 | 71.0 | 70.7 | schematic |
+| gain error after trim, %, worst of 3 samples (code) | at most 0.1 | 0.044 (17) | 0.049 (17) | 0.034 (16) | 0.030 (16) | extracted core |
+| output offset sigma before trim, mV, 30 samples | at most 6 | 3.54 |  |  |  | extracted core |
+| input-referred noise, uVrms, 27 C / 85 C (.noise estimate) | at most 120 | 107.4 / 117.8 |  |  |  | extracted core |
+| droop in hold over 10 us, mV | at most 0.4 |  |  |  | 0.0059 | extracted core |
+| power at 10 MS/s, mW | at most 2 | 1.156 |  |  |  | extracted core |
+| sine error at code 16, % FS | at most 0.5 | 0.025 | 0.027 | 0.011 | 0.012 | extracted core |
+| CMFB loop phase margin, deg | at least 45 | 89.9 | 90.2 | 89.3 | 88.7 | schematic |
+| start-up, us | at most 10 | 3.20 | 3.40 | 3.20 | 3.00 | extracted core |
+| hold logic bench failures / unknowns after reset | 0 | 0 / 0 |  |  |  | logic |
+| settling at 20 MS/s, ns (stretch) | at most 22.5 | no figure, 0.89 mV out at the end of the phase | | | | extracted core |
+| model agreement, SNDR on the model, hold logic flow | | not built | | | | |
 
-The OTA's open-loop DC gain with the boosted cascodes, from an ac run of the
-OTA and bias alone with 2.5 pF loads and an ideal common-mode loop, is
-64.5 dB at tt, 63.4 dB at ss_cold, 61.3 dB at ss_hot and 64.8 dB at ff_hot;
-that run is not part of sign-off.
+The drawn core is 136.5 um by 216.8 um (29,578 um2), with DRC clean in the
+kit's KLayout deck and LVS matched by Magic and netgen, and its planted
+layout fault (a mirrored half of each common-centroid pattern left
+unswapped) fails LVS. layout/rule_check.py, run by `make layout`, measures
+the kit's latch-up rule LU.b (farthest N+ corner 8.0 um from a substrate
+tie, limit 20 um) and the wide-metal spacing rules on the same GDS (no
+violation).
+
+Outside CI, the linearity bench (`signoff sim signoff/sc_gain_stage.toml
+linearity`) puts the held gain at full scale 0.005% below the gain at half
+scale at ss_cold and 0.027% below at ss_hot, with the core's schematic, and `make crossings` runs each block's shortest bench at four
+crossings of the ranges (figures in doc/design_review.rst, Crossings of the
+ranges).
 
 Open rows and parts not yet built are listed with their reasons in
-signoff/pending. The planted fault aimed at the settle bench gives no
-settling figure rather than a missed one, and stays listed there; the same
-fault fails the sine bench at tt.
+signoff/pending. The planted sink fault no longer gives a figure at the
+benches that it aims at, because the patched stage never reaches a periodic
+state and the benches stop at their drift check, so both of its entries are
+listed misses. In the run named above the copy for the sine bench did not
+build, because two layout builds at once collided in a temporary file of the
+kit's PCell library, which the layout script now avoids.
 
 ## Use
 
-    make sim     # the sine bench at tt; prints error_pct, the main figure
-    make test    # pytest, then signoff run signoff/sc_gain_stage.toml, whole
+    make layout     # the drawn core, build/gds/ota_core.gds, and its rule check
+    make extract    # Magic's extraction of the core with its fingers merged
+    make sim        # the sine bench at tt; prints error_pct, the main figure
+    make crossings  # each block's shortest bench at four crossings, outside CI
+    make test       # pytest, then signoff run on both configurations, whole
 
-`.ci/run` installs what the project imports, builds the hold logic and runs
-`make test`. The project needs ngspice 45 with XSPICE, Icarus Verilog 13
-(d_cosim loads its image), the IHP SG13G2 kit under PDK_ROOT, Python 3 with
-numpy, pytest and matplotlib, and the `signoff` command, which judges every
+`.ci/run` installs what the project imports, builds the hold logic and the
+drawn core and runs `make test`. The project needs ngspice 45 with XSPICE,
+Icarus Verilog 13 (d_cosim loads its image), KLayout with its Python module,
+Magic and netgen, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy,
+pytest, matplotlib and klayout, and the `signoff` command, which judges every
 figure against the specification. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed, with its
 reason, in signoff/pending.
 
 ## Run time
 
-The sine bench at tt, the whole stage over 3.55 us in one ngspice thread,
-took 114 CPU-seconds of user time (`make sim` on an idle machine, at the
-commit of the CI run), about 32 CPU-seconds per simulated microsecond. The
-whole CI run named above took 13 min 48 s on 8 cores, with 88 CPU-minutes;
-`make test` within it took 826 s, of which the sign-off benches took 688 s
-and the planted faults 137 s.
-
-The small-signal decks (loop, cmloop, boostloop, noise) run the clocked
-network to the end of the 45th amplification phase before they read their
-ties, so that the ties come from the periodic steady state, and each fails
-when a tied node still moves by more than 1 mV over the last five periods. At
-tt, in one ngspice thread on a shared machine, loop took 112 CPU-seconds,
-cmloop 146, boostloop 117 and noise 136 at 27 C, against 40, 58 and 64
-(boostloop 45) when the ties were read at 1 us.
+The whole CI run named above took 18 min 16 s on 8 cores, with 121
+CPU-minutes of user time. `make test` within it took 1094 s, of which the
+stage's sign-off benches took 943 s and its planted faults 132 s; the core's
+configuration, with DRC, LVS, extraction and its loop bench, took under a
+minute. Its first four minutes overlapped with the planted faults of an
+earlier run on the same machine. The small-signal decks run their clocked
+network for 4.5 us before they read their ties; the whole-stage decks start
+near the periodic state and read after 12 periods.
 
 ## Documents
 
 - doc/design_review.rst, the review of the plan and the run that covers each finding
 - doc/failures.rst, the design failures met so far, with cause and fix
 - doc/switches.rst, the switch study behind the switch sizes
+- doc/ota_core_layout.png, the drawn OTA core, made by layout/plot_layout.py
