@@ -269,6 +269,19 @@ rtcm {gate} tcm 1g noisy=0
 rfbp voutp xp 10g noisy=0
 rfbn voutn xn 10g noisy=0"""
 
+def held_phase2(gate):
+    """The amplification phase held at the clocked values, as the loop and boostloop decks use it."""
+    return f"""* amplification phase held, floating nodes tied to the clocked values
+{phase_alters("phi2")}
+{set_ties("tr")}
+
+* ties corrected for leakage, one plain step and then secant steps
+{trim("tr", ALL)}
+
+* operating point against the clocked run
+{check("tr", gate, "", ["gs", "gp", "gn"])}"""
+
+
 def tian_runs(voltages, currents):
     """Tian's two ac runs: voltage injection, kept as run1, then current injection."""
     def alter(names, magnitude):
@@ -328,15 +341,7 @@ iprn 0 gxn dc 0 ac 0 180
 * clocked run past start-up, node values at the end of the 45th amplification phase
 {clocked_run({"tr": "phi2"}, gate)}
 
-* amplification phase held, floating nodes tied to the clocked values
-{phase_alters("phi2")}
-{set_ties("tr")}
-
-* ties corrected for leakage, one plain step and then secant steps
-{trim("tr", ALL)}
-
-* operating point against the clocked run
-{check("tr", gate, "", ["gs", "gp", "gn"])}
+{held_phase2(gate)}
 
 {tian_runs(["vprp", "vprn"], ["iprp", "iprn"])}
 
@@ -448,15 +453,7 @@ iprn 0 gcn dc 0 ac 0
 * clocked run past start-up, node values at the end of the 45th amplification phase
 {clocked_run({"tr": "phi2"}, gate)}
 
-* amplification phase held, floating nodes tied to the clocked values
-{phase_alters("phi2")}
-{set_ties("tr")}
-
-* ties corrected for leakage, one plain step and then secant steps
-{trim("tr", ALL)}
-
-* operating point against the clocked run
-{check("tr", gate, "", ["gs", "gp", "gn"])}
+{held_phase2(gate)}
 
 * one booster at a time, the other probe left as a plain wire
 set wr_vecnames
