@@ -229,8 +229,9 @@ own source capacitance" on 2026-12-25.
        The trim procedure reads at +-0.18 V in, 90% of full scale.
      - linearity bench (not in CI, no locked row), which stops when the
        full-scale gain is more than 0.05% below the half-scale gain:
-       0.005% at ss_cold, 0.027% at ss_hot, 0.0035% at tt and 0.0034% at
-       ff_hot with the core's schematic (linearity runs at each corner). Trim
+       0.0049% at ss_cold and 0.023% at ss_hot with the extracted core
+       (linearity runs at those corners), 0.0035% at tt and 0.0034% at
+       ff_hot with the core's schematic. Trim
        bench at 90% of full scale: gain error 0.049% at most,
        codes 16 and 17 (whole CI run).
    * - D6

@@ -88,8 +88,9 @@ tie, limit 20 um) and the wide-metal spacing rules on the same GDS (no
 violation).
 
 Outside CI, the linearity bench (`signoff sim signoff/sc_gain_stage.toml
-linearity`) puts the held gain at full scale 0.005% below the gain at half
-scale at ss_cold and 0.027% below at ss_hot, with the core's schematic, and `make crossings` runs each block's shortest bench at four
+linearity`, run at ss_cold and ss_hot on the extracted core after the run
+named above) puts the held gain at full scale 0.0049% below the gain at half
+scale at ss_cold and 0.023% below at ss_hot, and `make crossings` runs each block's shortest bench at four
 crossings of the ranges (figures in doc/design_review.rst, Crossings of the
 ranges).
 
