@@ -100,7 +100,10 @@ benches that it aims at, because the patched stage never reaches a periodic
 state and the benches stop at their drift check, so both of its entries are
 listed misses. In the run named above the copy for the sine bench did not
 build, because two layout builds at once collided in a temporary file of the
-kit's PCell library, which the layout script now avoids.
+kit's PCell library. The layout script now takes a temporary folder of its
+own, and in the whole CI run of commit "Linearity figures of the extracted
+core in the README and the review" that copy built and the sine bench
+stopped at its drift check (2116 uV in two periods at tt).
 
 ## Use
 
