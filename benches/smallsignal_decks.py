@@ -269,6 +269,20 @@ rtcm {gate} tcm 1g noisy=0
 rfbp voutp xp 10g noisy=0
 rfbn voutn xn 10g noisy=0"""
 
+def differential_loop():
+    """Tian's runs at the ota inputs and the differential half of each, as loop and core_loop write them."""
+    return f"""{tian_runs(["vprp", "vprn"], ["iprp", "iprn"])}
+
+* differential half of each run
+let v1 = ({{$run1}}.gxp - {{$run1}}.gxn)/2
+let i1 = ({{$run1}}.vprp#branch - {{$run1}}.vprn#branch)/2
+let v2 = (gxp - gxn)/2
+let i2 = (vprp#branch - vprn#branch)/2
+set wr_vecnames
+set wr_singlescale
+wrdata loop.dat i1 v1 i2 v2"""
+
+
 def held_phase2(gate):
     """The amplification phase held at the clocked values, as the loop and boostloop decks use it."""
     return f"""* amplification phase held, floating nodes tied to the clocked values
@@ -343,16 +357,7 @@ iprn 0 gxn dc 0 ac 0 180
 
 {held_phase2(gate)}
 
-{tian_runs(["vprp", "vprn"], ["iprp", "iprn"])}
-
-* differential half of each run
-let v1 = ({{$run1}}.gxp - {{$run1}}.gxn)/2
-let i1 = ({{$run1}}.vprp#branch - {{$run1}}.vprn#branch)/2
-let v2 = (gxp - gxn)/2
-let i2 = (vprp#branch - vprn#branch)/2
-set wr_vecnames
-set wr_singlescale
-wrdata loop.dat i1 v1 i2 v2
+{differential_loop()}
 .endc
 .end
 """
@@ -683,16 +688,7 @@ if op_error_mv > 5
   quit 1
 end
 
-{tian_runs(["vprp", "vprn"], ["iprp", "iprn"])}
-
-* differential half of each run
-let v1 = ({{$run1}}.gxp - {{$run1}}.gxn)/2
-let i1 = ({{$run1}}.vprp#branch - {{$run1}}.vprn#branch)/2
-let v2 = (gxp - gxn)/2
-let i2 = (vprp#branch - vprn#branch)/2
-set wr_vecnames
-set wr_singlescale
-wrdata loop.dat i1 v1 i2 v2
+{differential_loop()}
 .endc
 .end
 """
