@@ -5,10 +5,6 @@ signoff runs it from the project root once for each corner and sample, with
 SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set.
 """
 
-import os
-import re
-import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,7 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from scstage import measure, trim  # noqa: E402
-from scstage.wrdata import DataError, column, read_wrdata  # noqa: E402
+from scstage.runs import (STAGE_FILES, BenchError, environment_path, prepare, pwl,  # noqa: E402
+                          simulate, supply)
+from scstage.wrdata import DataError, column  # noqa: E402
 
 PERIOD = 100e-9
 START = 1.2e-6
@@ -31,21 +29,6 @@ LEVEL_EDGE = 1e-9
 TIME_STEP = 1e-9
 DRIFT_READS = (0.9955e-6, 1.1955e-6)
 DRIFT_LIMIT = 20e-6
-
-STAGE_FILES = ("spice/sc_gain_stage.spice", "spice/wire_loads.spice", "spice/hold_ctrl.spice")
-FIXTURE = "benches/stage_fixture.inc"
-LOGIC = Path("build/hold_ctrl.vvp")
-LOGIC_REFERENCE = "$ROOT/build/hold_ctrl.vvp"
-SIMULATION_ERRORS = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-    r"Timestep too small|timestep too small|no such command|Unable to open|"
-    r"mismatched XSPICE/co-simulator|"
-    r"^Undefined parameter|Too (few|many) parameters|is not a valid .* line", re.M)
-
-
-class BenchError(Exception):
-    """The bench could not run, so it gives no figure."""
-
 
 @dataclass(frozen=True)
 class Schedule:
@@ -68,10 +51,6 @@ class Schedule:
         return START + len(self.steps) * CYCLE
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
-
-
 def step_wave(schedule, values, edge=LEVEL_EDGE):
     """A PWL that holds values[k] from the change of step k on."""
     points = [(0.0, values[0])]
@@ -81,18 +60,6 @@ def step_wave(schedule, values, edge=LEVEL_EDGE):
             points += [(change, values[number - 1]), (change + edge, values[number])]
     points.append((schedule.stop, values[-1]))
     return pwl(points)
-
-
-def fixture_text(root=ROOT):
-    """The whole-stage fixture, with the logic named as the file in the run folder.
-
-    ngspice lowercases the parameters of a .model line, so an absolute path to
-    the compiled logic breaks in any folder with a capital letter in its name.
-    """
-    text = (root / FIXTURE).read_text()
-    if text.count(LOGIC_REFERENCE) != 1:
-        raise BenchError(f"{root / FIXTURE} names {LOGIC_REFERENCE} {text.count(LOGIC_REFERENCE)} times, not once")
-    return text.replace(LOGIC_REFERENCE, LOGIC.name)
 
 
 def deck(title, schedule, data_file, header, netlist, fixture, root=ROOT):
@@ -145,56 +112,6 @@ def deck(title, schedule, data_file, header, netlist, fixture, root=ROOT):
     return "\n".join(lines) + "\n"
 
 
-def spice_init(folder):
-    """Start-up file for the runs in folder, always on one thread.
-
-    signoff's own start-up file is copied because it loads the kit's compiled
-    models. Run by hand, they are taken from $PDK_ROOT.
-    """
-    inherited = os.environ.get("SPICE_USERINIT_DIR")
-    if inherited and (Path(inherited) / ".spiceinit").is_file():
-        lines = (Path(inherited) / ".spiceinit").read_text().splitlines()
-    else:
-        models = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/osdi")
-        found = sorted(models.glob("*.osdi"))
-        if not found:
-            raise BenchError(f"no compiled models in {models}, and signoff gave no start-up file")
-        lines = [f"osdi '{path}'" for path in found]
-    lines = [line for line in lines if not re.match(r"\s*set\s+num_threads\b", line)]
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *lines]) + "\n")
-
-
-def simulate(folder, name, text, stop):
-    """Run one deck in batch and return its record and CPU seconds, or raise BenchError."""
-    deck_path, log_path, data_path = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.dat"
-    deck_path.write_text(text)
-    data_path.unlink(missing_ok=True)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        with open(log_path, "w") as log:
-            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                                  stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-    except OSError as problem:
-        raise BenchError(f"ngspice on {deck_path} did not start: {problem}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-    log_text = log_path.read_text(errors="replace")
-    found = SIMULATION_ERRORS.search(log_text)
-    if done.returncode or found:
-        cause = found.group(0).strip() if found else f"exit status {done.returncode}"
-        raise BenchError(f"ngspice failed on {deck_path} ({cause}); see {log_path}")
-    try:
-        record = read_wrdata(data_path)
-        time = column(record, "time", data_path)
-    except DataError as problem:
-        raise BenchError(f"ngspice left no usable record: {problem}") from None
-    if time[-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{data_path} ends at {time[-1]:.6g} s, before the run's end at {stop:.6g} s")
-    return record, seconds
-
-
 def readings(record, schedule, vdd, source):
     try:
         time = column(record, "time", source)
@@ -216,44 +133,6 @@ def drift(record, source):
         raise BenchError(f"{source}: the output moved {moved * 1e6:.3g} uV in two periods before the "
                          f"first hold request, so the stage is not periodic yet")
     return moved
-
-
-def environment_path(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    path = Path(value).resolve()
-    if not path.exists():
-        raise BenchError(f"{name} names {path}, which does not exist")
-    return path
-
-
-def supply():
-    text = os.environ.get("SIGNOFF_VDD", "")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a supply voltage") from None
-    if not 0.5 < vdd < 2:
-        raise BenchError(f"SIGNOFF_VDD {vdd} V is outside 0.5 to 2 V")
-    return vdd
-
-
-def prepare(folder, root=ROOT):
-    """Start-up file, fixture and logic in the run folder; returns the fixture's path."""
-    for name in (*STAGE_FILES, FIXTURE):
-        if not (root / name).is_file():
-            raise BenchError(f"{root / name} is missing")
-    logic = root / LOGIC
-    if not logic.is_file():
-        raise BenchError(f"{logic} is missing, so the hold logic has not been built")
-    spice_init(folder)
-    link = folder / LOGIC.name
-    link.unlink(missing_ok=True)
-    link.symlink_to(logic)
-    fixture = folder / Path(FIXTURE).name
-    fixture.write_text(fixture_text(root))
-    return fixture
 
 
 def run(simulator=simulate, root=ROOT):

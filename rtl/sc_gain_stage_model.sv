@@ -1,0 +1,136 @@
+`timescale 1ns/1ps
+
+// Real-number model of the sample-and-gain stage around its own hold logic.
+//
+// Left out: the common-mode loop (the output common mode is vdda/2 at every
+// instant), the sampler's nonlinearity and charge injection beyond the offset,
+// the ota's nonlinearity beyond the gain error at the levels where it was
+// measured, the capacitive feedforward step and the output's drift in the
+// sampling phase. The amplification phase is a dead time, a slew at a fixed
+// rate and one exponential, so a slow settling tail of the transistors is not
+// modelled either.
+module sc_gain_stage_model #(
+    parameter real VDDA_V = 1.2,
+
+    // closed-loop gain (1 + cs/cf(code)) * (1 - gain_error), cf(code) = cf_main + code * cu
+    parameter real CS_OVER_CU = 500.0,
+    parameter real CF_MAIN_OVER_CU = 482.5,
+    parameter real GAIN_ERROR = 0.0,
+
+    // differential output offset, added to every sample
+    parameter real OFFSET_V = 0.0,
+
+    // dead time after phi2g rises, slew rate and closed-loop time constant
+    parameter real DELAY_NS = 1.0,
+    parameter real SLEW_V_PER_NS = 0.1,
+    parameter real TAU_NS = 3.0,
+
+    // input-referred sampled noise of both phases, one gaussian draw a sample
+    parameter real NOISE_VRMS = 0.0,
+    parameter integer NOISE_SEED = 1,
+
+    // change of the differential output while phi2g is high
+    parameter real DROOP_V_PER_US = 0.0,
+
+    // output update interval in the amplification phase
+    parameter real STEP_NS = 0.05
+) (
+    input  real        vinp,
+    input  real        vinn,
+    output real        voutp,
+    output real        voutn,
+    input  logic       phi1,
+    input  logic       phi2,
+    input  logic       hold_req,
+    input  logic       rst_n,
+    input  logic [4:0] trim,
+    output logic       held
+);
+
+    logic freeze;
+
+    hold_ctrl logic_block (
+        .phi1(phi1),
+        .phi2(phi2),
+        .hold_req(hold_req),
+        .rst_n(rst_n),
+        .freeze(freeze),
+        .held(held)
+    );
+
+    // gated phases as the phase generator forms them
+    wire phi1e = phi1 & ~freeze;
+    wire phi2g = phi2 | freeze;
+
+    real sampled_v = 0.0;
+    real start_v = 0.0;
+    real target_v = 0.0;
+    real vout_v = 0.0;
+    realtime phase_start = 0.0;
+    integer noise_state = NOISE_SEED;
+
+    function automatic real closed_loop_gain(input logic [4:0] code);
+        real cf_over_cu;
+        cf_over_cu = CF_MAIN_OVER_CU + code;
+        return (1.0 + CS_OVER_CU / cf_over_cu) * (1.0 - GAIN_ERROR);
+    endfunction
+
+    function automatic real gaussian_v(input real rms_v);
+        return rms_v * $dist_normal(noise_state, 0, 1_000_000) / 1.0e6;
+    endfunction
+
+    // output after t ns of amplification: dead time, slew while the error exceeds
+    // the linear range slew * tau, then exponential
+    function automatic real response_v(input real start, input real target, input real t_ns);
+        real error_v;
+        real linear_v;
+        real slew_ns;
+        real direction;
+        real t;
+
+        t = t_ns - DELAY_NS;
+        error_v = target - start;
+        linear_v = SLEW_V_PER_NS * TAU_NS;
+        direction = error_v < 0.0 ? -1.0 : 1.0;
+
+        if (t <= 0.0)
+            return start;
+
+        if (direction * error_v <= linear_v)
+            return target - error_v * $exp(-t / TAU_NS);
+
+        slew_ns = (direction * error_v - linear_v) / SLEW_V_PER_NS;
+        if (t < slew_ns)
+            return start + direction * SLEW_V_PER_NS * t;
+        return target - direction * linear_v * $exp(-(t - slew_ns) / TAU_NS);
+    endfunction
+
+    // bottom-plate sample, taken when the top-plate switches open
+    always @(negedge phi1e)
+        if (phi1e === 1'b0)
+            sampled_v = (vinp - vinn) + (NOISE_VRMS > 0.0 ? gaussian_v(NOISE_VRMS) : 0.0);
+
+    // amplification, and hold while freeze keeps phi2g high
+    always @(posedge phi2g)
+        if (phi2g === 1'b1) begin
+            phase_start = $realtime;
+            start_v = vout_v;
+            target_v = closed_loop_gain(trim) * sampled_v + OFFSET_V;
+            while (phi2g === 1'b1) begin
+                vout_v = response_v(start_v, target_v, $realtime - phase_start)
+                         + DROOP_V_PER_US * ($realtime - phase_start) / 1000.0;
+                #(STEP_NS);
+            end
+        end
+
+    always @(vout_v) begin
+        voutp = VDDA_V / 2.0 + vout_v / 2.0;
+        voutn = VDDA_V / 2.0 - vout_v / 2.0;
+    end
+
+    initial begin
+        voutp = VDDA_V / 2.0;
+        voutn = VDDA_V / 2.0;
+    end
+
+endmodule
