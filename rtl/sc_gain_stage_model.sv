@@ -20,6 +20,9 @@ module sc_gain_stage_model #(
     // differential output offset, added to every sample
     parameter real OFFSET_V = 0.0,
 
+    // share of the previous sample's distance from the new one that the new one keeps
+    parameter real MEMORY = 0.0,
+
     // dead time after phi2g rises, slew rate and closed-loop time constant
     parameter real DELAY_NS = 1.0,
     parameter real SLEW_V_PER_NS = 0.1,
@@ -116,6 +119,7 @@ module sc_gain_stage_model #(
             phase_start = $realtime;
             start_v = vout_v;
             target_v = closed_loop_gain(trim) * sampled_v + OFFSET_V;
+            target_v = target_v + MEMORY * (start_v - target_v);
             while (phi2g === 1'b1) begin
                 vout_v = response_v(start_v, target_v, $realtime - phase_start)
                          + DROOP_V_PER_US * ($realtime - phase_start) / 1000.0;

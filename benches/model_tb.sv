@@ -1,0 +1,127 @@
+`timescale 1ns/1ps
+
+// +step: the settle bench's step, written every 0.05 ns through the amplification phase
+// +sine: a coherent sine, written at the read instant of every sample
+module model_tb;
+
+    parameter real VDDA_V = 1.2;
+    parameter real CS_OVER_CU = 500.0;
+    parameter real CF_MAIN_OVER_CU = 482.5;
+    parameter real GAIN_ERROR = 0.0;
+    parameter real OFFSET_V = 0.0;
+    parameter real MEMORY = 0.0;
+    parameter real DELAY_NS = 1.0;
+    parameter real SLEW_V_PER_NS = 0.1;
+    parameter real TAU_NS = 3.0;
+    parameter real NOISE_VRMS = 0.0;
+    parameter integer NOISE_SEED = 1;
+    parameter real DROOP_V_PER_US = 0.0;
+    parameter integer CODE = 16;
+
+    // step levels and the phase in which the step is sampled
+    parameter real STEP_FROM_V = -0.225;
+    parameter real STEP_TO_V = 0.225;
+    parameter integer STEP_SAMPLE = 12;
+
+    // sine: cycles in the record, samples, amplitude, samples dropped first
+    parameter integer SINE_CYCLES = 67;
+    parameter integer SINE_SAMPLES = 1024;
+    parameter real SINE_AMPLITUDE_V = 0.178;
+    parameter integer SINE_SKIP = 4;
+
+    localparam real PERIOD_NS = 100.0;
+    localparam real READ_NS = 45.0;
+
+    logic phi1 = 1'b0;
+    logic phi2 = 1'b0;
+    logic hold_req = 1'b0;
+    logic rst_n = 1'b0;
+    logic held;
+    real vin_v = 0.0;
+    real voutp, voutn;
+    real vinp, vinn;
+
+    assign vinp = VDDA_V / 2.0 + vin_v / 2.0;
+    assign vinn = VDDA_V / 2.0 - vin_v / 2.0;
+
+    sc_gain_stage_model #(
+        .VDDA_V(VDDA_V),
+        .CS_OVER_CU(CS_OVER_CU),
+        .CF_MAIN_OVER_CU(CF_MAIN_OVER_CU),
+        .GAIN_ERROR(GAIN_ERROR),
+        .OFFSET_V(OFFSET_V),
+        .MEMORY(MEMORY),
+        .DELAY_NS(DELAY_NS),
+        .SLEW_V_PER_NS(SLEW_V_PER_NS),
+        .TAU_NS(TAU_NS),
+        .NOISE_VRMS(NOISE_VRMS),
+        .NOISE_SEED(NOISE_SEED),
+        .DROOP_V_PER_US(DROOP_V_PER_US)
+    ) stage (
+        .vinp(vinp),
+        .vinn(vinn),
+        .voutp(voutp),
+        .voutn(voutn),
+        .phi1(phi1),
+        .phi2(phi2),
+        .hold_req(hold_req),
+        .rst_n(rst_n),
+        .trim(CODE[4:0]),
+        .held(held)
+    );
+
+    // bench phases at their 50% points, 48 ns high, 2 ns gaps
+    initial begin
+        #0.75;
+        forever begin
+            phi1 = 1'b1;
+            #48 phi1 = 1'b0;
+            #2  phi2 = 1'b1;
+            #48 phi2 = 1'b0;
+            #2;
+        end
+    end
+
+    initial #21 rst_n = 1'b1;
+
+    integer out;
+    real t;
+
+    initial begin
+        if ($test$plusargs("step")) begin
+            out = $fopen("model_step.txt", "w");
+            vin_v = STEP_FROM_V;
+            #((STEP_SAMPLE - 0.25) * PERIOD_NS) vin_v = STEP_TO_V;
+            #(0.25 * PERIOD_NS + 50.75);
+            repeat (961) begin
+                $fwrite(out, "%.6f %.9e\n", $realtime - (STEP_SAMPLE * PERIOD_NS + 50.75), voutp - voutn);
+                #0.05;
+            end
+            $fclose(out);
+            $finish;
+        end else if ($test$plusargs("sine")) begin
+            out = $fopen("model_sine.txt", "w");
+            fork
+                forever begin
+                    t = $realtime;
+                    vin_v = SINE_AMPLITUDE_V * $sin(2.0 * 3.14159265358979 * SINE_CYCLES * t
+                                                   / (SINE_SAMPLES * PERIOD_NS));
+                    #0.05;
+                end
+                begin
+                    #(SINE_SKIP * PERIOD_NS + 50.75 + READ_NS);
+                    repeat (SINE_SAMPLES) begin
+                        $fwrite(out, "%.9e\n", voutp - voutn);
+                        #(PERIOD_NS);
+                    end
+                    $fclose(out);
+                    $finish;
+                end
+            join
+        end else begin
+            $display("model_tb: give +step or +sine");
+            $fatal(1);
+        end
+    end
+
+endmodule
