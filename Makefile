@@ -30,6 +30,11 @@ build/extracted/ota_core_merged.spice: build/gds/ota_core.gds layout/merge_finge
 	signoff extract -D merged= $(CORE_CONFIG)
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota_core.spice $@
 
+.PHONY: flow
+# the hold logic through the stock OpenROAD flow, at the slow and fast corners
+flow:
+	bash benches/hold_flow.sh
+
 sim: logic extract
 	signoff sim $(CONFIG) sine --corner tt
 
