@@ -26,6 +26,8 @@ EDGE = 50.75e-9
 CHANGE = 25e-9
 LEVEL_EDGE = 1e-9
 TIME_STEP = 0.05e-9
+# 0.2 ns steps gave the parameters of 0.05 ns steps to four digits at tt, in half the time
+MAX_STEP = 0.2e-9
 CODE = 16
 DRIFT_READS = (0.9955e-6, 1.1955e-6)
 DRIFT_LIMIT = 20e-6
@@ -135,7 +137,7 @@ def stage_deck(title, levels, data_file, header, netlist, fixture, root=ROOT):
         "",
         ".save v(voutp) v(voutn) v(p2)",
         ".control",
-        f"tran {TIME_STEP:g} {stop:.6g}",
+        f"tran {TIME_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
         "set wr_vecnames",
         "set wr_singlescale",
         f"wrdata {data_file} v(voutp) v(voutn) v(p2)",

@@ -1,39 +1,46 @@
 `timescale 1ns/1ps
 
-// Real-number model of the sample-and-gain stage around its own hold logic.
+// What the model leaves out: the common-mode loop (the output common mode is
+// vdda/2 at every instant), the sampler's nonlinearity and its charge
+// injection beyond the offset, the ota's nonlinearity beyond the gain error at
+// the dc levels where that was measured, the feedforward kick at the start of
+// the amplification phase and the outputs' drift in the sampling phase. A
+// slow tail of the transistors' settling (the gain-boost doublet at ss_cold)
+// is not modelled either.
 //
-// Left out: the common-mode loop (the output common mode is vdda/2 at every
-// instant), the sampler's nonlinearity and charge injection beyond the offset,
-// the ota's nonlinearity beyond the gain error at the levels where it was
-// measured, the capacitive feedforward step and the output's drift in the
-// sampling phase. The amplification phase is a dead time, a slew at a fixed
-// rate and one exponential, so a slow settling tail of the transistors is not
-// modelled either.
+// The model bench measured its agreement with the transistors only on the
+// settle bench's step (-0.45 V to +0.45 V differential output, code 16), at
+// the read instant and over 40 to 47.5 ns after the phi2 edge.
+//
+// The defaults are the typical corner's, as the model bench printed them at tt,
+// and the hold droop is the hold bench's at ff_hot. The model bench sets every
+// parameter from its own transistor runs at each corner.
 module sc_gain_stage_model #(
     parameter real VDDA_V = 1.2,
 
     // closed-loop gain (1 + cs/cf(code)) * (1 - gain_error), cf(code) = cf_main + code * cu
-    parameter real CS_OVER_CU = 500.0,
-    parameter real CF_MAIN_OVER_CU = 482.5,
-    parameter real GAIN_ERROR = 0.0,
+    parameter real CS_OVER_CU = 499.73,
+    parameter real CF_MAIN_OVER_CU = 482.39,
+    parameter real GAIN_ERROR = 8.79e-4,
 
     // differential output offset, added to every sample
-    parameter real OFFSET_V = 0.0,
+    parameter real OFFSET_V = 34e-6,
 
     // share of the previous sample's distance from the new one that the new one keeps
-    parameter real MEMORY = 0.0,
+    parameter real MEMORY = 4.34e-4,
 
     // dead time after phi2g rises, slew rate and closed-loop time constant
-    parameter real DELAY_NS = 1.0,
-    parameter real SLEW_V_PER_NS = 0.1,
-    parameter real TAU_NS = 3.0,
+    parameter real DELAY_NS = 2.64,
+    parameter real SLEW_V_PER_NS = 0.0881,
+    parameter real TAU_NS = 2.45,
 
-    // input-referred sampled noise of both phases, one gaussian draw a sample
+    // input-referred sampled noise of both phases, one gaussian draw a sample,
+    // off unless set (107.4e-6 at tt)
     parameter real NOISE_VRMS = 0.0,
     parameter integer NOISE_SEED = 1,
 
     // change of the differential output while phi2g is high
-    parameter real DROOP_V_PER_US = 0.0,
+    parameter real DROOP_V_PER_US = 0.59e-6,
 
     // output update interval in the amplification phase
     parameter real STEP_NS = 0.05

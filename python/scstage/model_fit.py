@@ -13,7 +13,7 @@ from scstage.measure import FULL_SCALE, MeasurementError, check_record, clock_th
 
 READ_DELAY = 45e-9
 EDGE_TOLERANCE = 1e-9
-TAU_WINDOW = (3e-3, 3e-5)
+TAU_WINDOW = (1e-1, 1e-2)
 MIN_TAU_POINTS = 10
 SLEW_FRACTIONS = (0.25, 0.6)
 FINAL_WINDOW = (45e-9, 47e-9)
