@@ -12,14 +12,15 @@ done
 
 mkdir -p "$SIGNOFF_DIR"
 
-# compile, run, forward the one figure line
+# compile around the model of the stage, run, forward the one figure line
 run_bench() {
     local top=$1 source=$2 figure=$3
     local image="$SIGNOFF_DIR/$top.vvp"
     local log="$SIGNOFF_DIR/$top.log"
     local line
 
-    if ! iverilog -g2012 -Wall -s "$top" -o "$image" "$source" rtl/hold_ctrl.sv; then
+    if ! iverilog -g2012 -Wall -s "$top" -o "$image" "$source" \
+        rtl/sc_gain_stage_model.sv rtl/hold_ctrl.sv; then
         echo "hold_logic: $top does not compile" >&2
         exit 1
     fi
