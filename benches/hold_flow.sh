@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# The hold logic through the stock OpenROAD flow (ORFS, ihp-sg13g2), from
-# synthesis to finish; prints the routing violations and the worst setup and
-# hold slack over the slow and fast corners.
 set -euo pipefail
 
 die() {

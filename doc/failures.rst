@@ -289,3 +289,41 @@ step bound stays. This leaves the clocked runs of the small-signal network
 numerically fragile, and a change to the network can bring the failure back.
 With 2 pF the noise bench at tt gave 107.7 and 118.3 uVrms at 27 and 85 C,
 against 107.4 and 117.8 with 0.2 pF.
+
+Model without memory
+--------------------
+
+The first model bench at tt (signoff sim of the model bench, before the
+memory term) put the model 0.052% of full scale above the transistors at the
+read instant, against the 0.03% row. The transistors ended the settle step at
+449.825 mV, while two samples at the same DC level gave 450.242 mV, and the
+output stayed at 449.824 mV through the settle bench's 1 us hold. The sampled
+charge on the Cs and Cf bottom plates was the same in both runs to 0.2 uV, so
+each sample keeps about 430 ppm of its distance from the previous one, which
+the outputs carry because they are not reset. The model now carries a memory
+term, measured from the large step of the parameter run and the DC sample that
+follows it, and the model bench gave 0.0036% at tt.
+
+A doublet in the tau fit
+------------------------
+
+At ss_cold the same run fitted a closed-loop time constant of 5.77 ns and
+the model missed by 0.23% of full scale. The small step there settles with
+about 2.4 ns down to some 1% of the step and then with a tail near 9 ns, the
+doublet of the gain-boost loops, and the fit had used the error from 0.3% to
+0.003% of the step. Fitting from 10% to 1% gives 2.9 ns at ss_cold and the
+same figure as before at the other corners (2.45 ns at tt), and the model
+bench then gave 0.0062% at ss_cold and 0.015% at ss_hot.
+
+A planted tail fault that stops the stage
+-----------------------------------------
+
+The planted circuit fault was first the OTA's tail at half its width, which
+halves the slew rate. In signoff sim runs of a patched copy the settle bench
+gave 45.04 ns at tt and 43.7 ns at ff_hot, and stopped at its drift check at
+ss_cold (177 uV) and ss_hot (3436 uV), because the sinks then carry some
+75 uA a side more than the pair and sources leave them, which the CMFB cannot
+take at the slow corners. A row with no value at two corners is not a miss
+to sign-off, so the fault stays as a listed miss, and a slipped decimal point
+in the trim unit capacitor, which moves the model's unit ratio and drops the
+gain to about 1.25, fails function_typical with 16.5% of full scale at tt.

@@ -1,4 +1,3 @@
-# ORFS design configuration for the hold logic; benches/hold_flow.sh passes it as DESIGN_CONFIG
 HOLD_CTRL_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 HOLD_CTRL_ROOT := $(abspath $(HOLD_CTRL_DIR)/../..)
 HOLD_CTRL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib

@@ -1,4 +1,3 @@
-# hold_ctrl: the two phase clocks, the asynchronous request and reset, and the switch drives
 current_design hold_ctrl
 
 # the phases: 100 ns, each high 48 ns, 2 ns gaps between them

@@ -1,0 +1,204 @@
+SC gain stage datasheet
+=======================
+
+The stage is a fully differential switched-capacitor sample-and-gain amplifier
+with a gain of 2 at 10 MS/s, made to drive the 2 pF DAC of a 12-bit SAR ADC,
+on IHP SG13G2 with sg13_lv devices and cap_cmim capacitors. A PMOS-input
+folded-cascode OTA with gain-boosted NMOS cascodes, compensated by its load,
+amplifies in a flip-around configuration. In the sampling phase the input is
+stored on Cs and Cf through bottom-plate transmission gates. In the
+amplification phase Cf is flipped across the OTA and the Cs bottom plates are
+shorted, so the output becomes (1 + Cs/Cf) times the sampled input. Each
+full-scale step settles first by slewing and then linearly. A
+switched-capacitor loop holds the output common mode at half the supply, a
+cascode bias copies the 20 uA bench current, a 5-bit binary array on Cf trims
+the gain, and a hold mode freezes the output for a production tester.
+
+Block diagram
+-------------
+
+::
+
+    phi1, phi2 ----------------------------------+
+    hold_req, rst_n --> [hold_ctrl] --freeze--> [phase_gen] --> phi1e, phi1d, phi2g
+                             |                                     |
+                             +--> held                             v
+    vinp, vinn --> [sampler: input TGs, Cs, Cf, top-plate and phase-2 switches] <--> [trim_array]
+                             |  summing nodes xp, xn          voutp, voutn --> 2 pF each
+                             v                                     ^
+                       [ota_core: ota, 2 boost, cmfb] -------------+
+                             ^
+    ibias 20 uA --> [bias: cascode bias, vcm_x, vocm]
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+   * - vinp, vinn
+     - input
+     - common mode vdda/2, 0.4 V peak-to-peak differential at full scale, from 1 kohm a leg
+   * - voutp, voutn
+     - output
+     - common mode vdda/2, 0.8 V peak-to-peak differential at full scale, 2 pF a side
+   * - phi1, phi2
+     - input
+     - non-overlapping phases, 100 ns period, each high 48 ns with 2 ns gaps, CMOS levels
+   * - hold_req
+     - input
+     - hold request, asynchronous to the phases, active high
+   * - rst_n
+     - input
+     - reset of the hold logic, asynchronous, active low
+   * - held
+     - output
+     - the held output is settled and valid, CMOS levels
+   * - trim4 to trim0
+     - input
+     - static gain-trim code, trim4 the most significant bit
+   * - ibias
+     - input
+     - 20 uA into the bias block's NMOS diode
+   * - vdda, vddd, vss
+     - supply
+     - 1.08 to 1.32 V; vddd feeds the phase generator, trim switches and hold logic
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - supply vdda, vddd
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 85 C
+   * - sample rate
+     - 10 MS/s (20 MS/s is a stretch goal, not met)
+   * - output load
+     - 2 pF a side
+   * - output read instant
+     - 45 ns after the rising edge of phi2
+   * - trim range
+     - codes 0 to 31, about 0.1% of gain a code, about 1.5% each way of code 16
+
+The sign-off corners are tt (1.2 V, 27 C), ss at 1.08 V at -40 C and 85 C with
+the worst-case passives, and ff at 1.32 V and 85 C with the best-case
+passives.
+
+Performance
+-----------
+
+Every row of the specification is listed with its least, typical and greatest
+value over the sign-off corners, from RUN_NAME. Whole-stage figures come from
+transistor runs in which the OTA core is the drawn cell, extracted by Magic
+with capacitance only, and the bias, sampler, trim array and phase generator
+are schematics with the kit's junction areas and estimated wire loads. The
+boost and CMFB loop decks wire the schematics of the core themselves, because
+their probes sit inside it. Each figure is read in the stage's periodic
+steady state, after 12 periods of start-up.
+
+.. include:: performance.rst
+
+The noise row is an estimate from .noise of the sampling and of the
+amplification network, the second referred to the input through the gain,
+because ngspice has no periodic noise analysis and its devices are silent in a
+transient. The offset sigma is from 30 mismatch samples at tt (seeds 1 to 30),
+and the gain error after trim from 3 samples at each corner (seeds 1 to 3),
+each trimmed to its own code.
+
+The stage keeps a small share of the previous sample in each new one, because
+the outputs are not reset between samples. The model bench measures this
+memory at each corner (300 to 530 ppm of the difference between the two
+samples). It acts as a linear filter on the sample stream, so it moves the
+gain at high input frequencies by about twice that share and adds no
+distortion.
+
+.. figure:: settling.png
+
+   Settling of the full-scale step at each corner, settle bench.
+
+.. figure:: loop_gain.png
+
+   Differential loop gain of the amplification phase at each corner, loop bench.
+
+Gain trim in production test
+----------------------------
+
+The production procedure (python/scstage/trim.py) runs on the tester through
+the hold mode. It applies two DC input levels of plus and minus 0.18 V at
+codes 8 and 24, freezes the stage at each, and reads the held output within
+10 us of held rising. It computes the gain at each code, interpolates the
+code that gives a gain of 2, and then checks that code with two fresh reads.
+It waits for held to fall and rise again between levels, and it writes no code
+when a reading is missing, garbled or saturated, or when the code falls
+outside 0 to 31.
+
+.. figure:: trim_transfer.png
+
+   Gain against code at each corner and mismatch sample, trim bench.
+
+Hold mode
+---------
+
+When hold_req is asserted, the stage completes the next sampling phase,
+amplifies that sample, and then keeps phi2 high and phi1 low, so the output
+stays in the amplification phase. held rises on the next rising edge of phi1,
+when the output has settled, and the tester's read starts there. The droop
+row gives the output's change over a 10 us read. When hold_req falls, freeze
+and held clear on a rising edge of phi2 and sampling resumes. rst_n clears the
+request and held at once but releases the stage only on a rising edge of
+phi2, so no sampling phase is cut short.
+
+The hold logic is rtl/hold_ctrl.sv. Its self-checking testbench runs it inside
+the real-number model, and it goes through the kit's stock OpenROAD flow with
+its slow and fast corners and a 5% derate (rows above).
+
+Real-number model
+-----------------
+
+rtl/sc_gain_stage_model.sv models the whole stage in SystemVerilog around the
+hold logic. In each amplification phase the output moves from the previous
+sample toward (1 + Cs/Cf(code)) (1 - gain error) times the sampled input, plus
+the offset and the memory term. It slews at the measured rate while the error
+exceeds slew rate times tau, then settles exponentially with tau, after a dead
+time from the phi2 edge. The sample carries a seeded gaussian draw of the
+input-referred noise, and the output droops at the hold bench's rate while
+phi2 is high. The model bench measures every parameter on the transistors at
+each corner, from one transient of the stage (offset, a small step for tau, DC
+levels for the gain, a large step for the slew rate and the memory), the noise
+deck and an AC run of the kit's capacitors.
+
+.. include:: model_parameters.rst
+
+The model leaves out the common-mode loop, the sampler's nonlinearity and
+charge injection beyond the offset, the OTA's nonlinearity beyond the gain at
+the DC levels where it was measured, the feedforward kick at the start of the
+amplification phase, the output's drift in the sampling phase and the slow
+tail of the gain-boost doublet at ss_cold. Its agreement with the transistors
+was measured only on the settle bench's step (-0.45 V to +0.45 V differential
+output at code 16), at the read instant and from 40 to 47.5 ns after the phi2
+edge. The SNDR row is a 1024-sample coherent sine at -1 dBFS on the model with
+its noise on.
+
+.. figure:: model_step.png
+
+   Model against transistors on the settle step at each corner, model bench.
+
+Layout
+------
+
+The OTA core (OTA, boost amplifiers and CMFB) is drawn by layout/ota_core.py
+in 136.5 um by 216.8 um, with the input pair in common-centroid form with
+dummies and guard rings. The trim array, sampler, bias and phase generator are
+not drawn yet.
+
+.. figure:: ota_core_layout.png
+
+   The drawn OTA core.
