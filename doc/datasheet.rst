@@ -96,8 +96,11 @@ Performance
 -----------
 
 Every row of the specification is listed with its least, typical and greatest
-value over the sign-off corners, from RUN_NAME. Whole-stage figures come from
-transistor runs in which the OTA core is the drawn cell, extracted by Magic
+value over the sign-off corners, from the whole CI run of 2026-12-25 on a
+clean clone of commit 991f7fd ("Hold flow in CI's tool check, planted
+trim-unit fault for the model's unit ratio ..."). The plots and tables of
+this datasheet were made by doc/make_plots.py from the records of that run.
+Whole-stage figures come from transistor runs in which the OTA core is the drawn cell, extracted by Magic
 with capacitance only, and the bias, sampler, trim array and phase generator
 are schematics with the kit's junction areas and estimated wire loads. The
 boost and CMFB loop decks wire the schematics of the core themselves, because
@@ -115,7 +118,7 @@ each trimmed to its own code.
 
 The stage keeps a small share of the previous sample in each new one, because
 the outputs are not reset between samples. The model bench measures this
-memory at each corner (300 to 530 ppm of the difference between the two
+memory at each corner (230 to 530 ppm of the difference between the two
 samples). It acts as a linear filter on the sample stream, so it moves the
 gain at high input frequencies by about twice that share and adds no
 distortion.

@@ -1,8 +1,5 @@
 `timescale 1ns/1ps
 
-// Reset bench of the hold logic, run around the real-number model of the
-// stage: from unknown inputs and state, held, freeze and the model's outputs
-// must be known once the first phi2 edge has released the reset.
 module hold_ctrl_reset_tb;
 
     logic phi1;

@@ -1,9 +1,5 @@
 `timescale 1ns/1ps
 
-// Self-checking bench of the hold logic, run around the real-number model of
-// the stage. The tester drives a differential input at the model's real
-// ports; the checks read freeze inside the model, the model's gated phases
-// and its outputs in volts.
 module hold_ctrl_tb;
 
     // model parameters that the bench sets: an offset near the 3.5 mV sigma

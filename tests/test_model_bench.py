@@ -1,0 +1,40 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from scstage.runs import BenchError
+
+spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent.parent / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_bench)
+
+
+def test_capacitor_size_of_one_instance(tmp_path):
+    netlist = tmp_path / "net.spice"
+    netlist.write_text("xcsp xp bsp cap_cmim w=28.23u l=27.5u mm_ok=1\nxcsn xn bsn cap_cmim w=1u l=1u\n")
+    assert model_bench.capacitor_size(netlist, "xcsp") == ("28.23u", "27.5u")
+
+
+@pytest.mark.parametrize("text", ["", "xcsp xp bsp cap_cmim w=1u l=1u\nxcsp xp bsp cap_cmim w=2u l=2u\n",
+                                  "xcsp xp bsp cap_cmim l=1u\n"])
+def test_capacitor_size_refuses_a_missing_repeated_or_incomplete_instance(tmp_path, text):
+    netlist = tmp_path / "net.spice"
+    netlist.write_text(text)
+    with pytest.raises(BenchError):
+        model_bench.capacitor_size(netlist, "xcsp")
+
+
+def test_printed_reads_the_one_line():
+    assert model_bench.printed("x\nvn_in_uvrms = 107.35\ny\n", "vn_in_uvrms", "log") == pytest.approx(107.35)
+
+
+@pytest.mark.parametrize("log", ["nothing\n", "a = 1\na = 2\n", "a = fast\n", "a = nan\n"])
+def test_printed_refuses_a_missing_repeated_or_garbled_line(log):
+    with pytest.raises(BenchError):
+        model_bench.printed(log, "a", "log")
+
+
+def test_level_wave_changes_in_the_phase_before_the_sample():
+    wave = model_bench.level_wave((0.0, 0.0, 0.5))
+    assert wave == "pwl(0 0.0 1.75e-07 0.0 1.76e-07 0.5 3e-07 0.5)"

@@ -42,8 +42,12 @@ written in SystemVerilog, freezes the stage for a production tester's read.
 | hold logic | rtl/hold_ctrl.sv, co-simulated through spice/hold_ctrl.spice |
 | drawn OTA core, klayout.db script | layout/ota_core.py |
 | parallel fingers of the extraction merged | layout/merge_fingers.py |
+| real-number model of the stage | rtl/sc_gain_stage_model.sv |
+| hold logic in the stock OpenROAD flow | flow/hold_ctrl/, run by benches/hold_flow.sh |
 | trim procedure | python/scstage/trim.py |
 | measurements of the benches | python/scstage/measure.py |
+| model parameters from transistor records | python/scstage/model_fit.py |
+| datasheet plots and tables | doc/make_plots.py |
 
 ## Results
 
@@ -56,10 +60,13 @@ and phase generator are schematics with the kit's junction areas and the
 estimated wire loads. The cmloop and boostloop decks wire the OTA, boost and
 CMFB schematics themselves, because their probes sit inside the core, so
 their figures are from the schematic. Every figure below is from one run:
-the whole CI run of 2026-12-25 on a clean clone of commit "Each
-small-signal deck sets its own source capacitance" (`.ci/run`, which runs `signoff run` on signoff/ota_core.toml and then on
-signoff/sc_gain_stage.toml), which ended SIGNOFF PASS for the core and
-SIGNOFF OPEN for the stage.
+the whole CI run of 2026-12-25 on a clean clone of commit 991f7fd ("Hold
+flow in CI's tool check, planted trim-unit fault for the model's unit ratio
+...") (`.ci/run`, which runs `signoff run` on signoff/ota_core.toml and then
+on signoff/sc_gain_stage.toml), which ended SIGNOFF PASS for the core and
+SIGNOFF OPEN for the stage, with every row met and three planted faults
+listed as misses. The datasheet, doc/datasheet.rst, gives the same run's
+figures with their least, typical and greatest values and its plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -75,9 +82,11 @@ SIGNOFF OPEN for the stage.
 | sine error at code 16, % FS | at most 0.5 | 0.025 | 0.027 | 0.011 | 0.012 | extracted core |
 | CMFB loop phase margin, deg | at least 45 | 89.9 | 90.2 | 89.3 | 88.7 | schematic |
 | start-up, us | at most 10 | 3.20 | 3.40 | 3.20 | 3.00 | extracted core |
-| hold logic bench failures / unknowns after reset | 0 | 0 / 0 |  |  |  | logic |
+| model against transistors at 45 ns, % FS | at most 0.03 | 0.0036 | 0.0062 | 0.015 | 0.0008 | model, extracted core |
+| SNDR of a -1 dBFS sine on the model, dB (stretch) | at least 58 | 61.5 | 62.9 | 61.1 | 60.2 | model |
+| hold logic bench failures / unknowns after reset, around the model | 0 | 0 / 0 |  |  |  | Icarus |
+| hold logic after the stock flow: violations, setup and hold slack at slow and fast, ns | 0, at least 0 | 0, 39.0, 0.207 |  |  |  | OpenROAD |
 | settling at 20 MS/s, ns (stretch) | at most 22.5 | no figure, 0.89 mV out at the end of the phase | | | | extracted core |
-| model agreement, SNDR on the model, hold logic flow | | not built | | | | |
 
 The drawn core is 136.5 um by 216.8 um (29,578 um2), with DRC clean in the
 kit's KLayout deck and LVS matched by Magic and netgen, and its planted
@@ -95,15 +104,17 @@ crossings of the ranges (figures in doc/design_review.rst, Crossings of the
 ranges).
 
 Open rows and parts not yet built are listed with their reasons in
-signoff/pending. The planted sink fault no longer gives a figure at the
-benches that it aims at, because the patched stage never reaches a periodic
-state and the benches stop at their drift check, so both of its entries are
-listed misses. In the run named above the copy for the sine bench did not
-build, because two layout builds at once collided in a temporary file of the
-kit's PCell library. The layout script now takes a temporary folder of its
-own, and in the whole CI run of commit "Linearity figures of the extracted
-core in the README and the review" that copy built and the sine bench
-stopped at its drift check (2116 uV in two periods at tt).
+signoff/pending. Of the five planted faults, the slipped decimal point in the
+trim unit capacitor (function_typical, 16.5% of full scale at tt) and the
+freeze loaded on the wrong phase (206 failures of the hold logic bench) are
+caught. The sink and tail faults are listed misses: each patched stage fails
+to reach a periodic state at some corner, the benches stop at their drift
+check, and a row with no value is no miss to sign-off (doc/failures.rst).
+
+The real-number model (rtl/sc_gain_stage_model.sv) takes its slew rate, time
+constant, dead time, gain error, offset, memory and noise from transistor runs
+that the model bench makes at each corner, and the hold logic's
+self-checking bench and reset bench run around it.
 
 ## Use
 
@@ -111,12 +122,14 @@ stopped at its drift check (2116 uV in two periods at tt).
     make extract    # Magic's extraction of the core with its fingers merged
     make sim        # the sine bench at tt; prints error_pct, the main figure
     make crossings  # each block's shortest bench at four crossings, outside CI
+    make flow       # the hold logic through the stock OpenROAD flow, build/flow
     make test       # pytest, then signoff run on both configurations, whole
 
 `.ci/run` installs what the project imports, builds the hold logic and the
 drawn core and runs `make test`. The project needs ngspice 45 with XSPICE,
 Icarus Verilog 13 (d_cosim loads its image), KLayout with its Python module,
-Magic and netgen, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy,
+Magic and netgen, Yosys with read_slang and OpenROAD with OpenROAD-flow-scripts
+under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy,
 pytest, matplotlib and klayout, and the `signoff` command, which judges every
 figure against the specification. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed, with its
@@ -124,17 +137,18 @@ reason, in signoff/pending.
 
 ## Run time
 
-The whole CI run named above took 18 min 16 s on 8 cores, with 121
-CPU-minutes of user time. `make test` within it took 1094 s, of which the
-stage's sign-off benches took 943 s and its planted faults 132 s; the core's
-configuration, with DRC, LVS, extraction and its loop bench, took under a
-minute. Its first four minutes overlapped with the planted faults of an
-earlier run on the same machine. The small-signal decks run their clocked
-network for 4.5 us before they read their ties; the whole-stage decks start
-near the periodic state and read after 12 periods.
+The whole CI run named above took 27 min 31 s on 8 cores. `make test` within
+it took 1651 s, of which the stage's sign-off benches took 1084 s and its
+planted faults 547 s; the core's configuration, with DRC, LVS, extraction and
+its loop bench, took under a minute. The model bench takes about 3.4
+CPU-minutes a corner, the hold flow about one minute on two threads. The
+small-signal decks run their clocked network for 4.5 us before they read
+their ties; the whole-stage decks start near the periodic state and read
+after 12 periods.
 
 ## Documents
 
+- doc/datasheet.rst, the datasheet, with its plots and tables made by doc/make_plots.py
 - doc/design_review.rst, the review of the plan and the run that covers each finding
 - doc/failures.rst, the design failures met so far, with cause and fix
 - doc/switches.rst, the switch study behind the switch sizes
