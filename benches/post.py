@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from scstage import measure  # noqa: E402
+from scstage.runs import BenchError, supply  # noqa: E402
 from scstage.wrdata import DataError, column, read_wrdata  # noqa: E402
 
 MIN_SINE_SAMPLES = 16
@@ -102,17 +103,6 @@ def post_boostloop(folder):
     return worst_loop(folder, {"p": "loop_p.dat", "n": "loop_n.dat"})
 
 
-def supply():
-    text = os.environ.get("SIGNOFF_VDD", "")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise DataError(f"SIGNOFF_VDD is {text!r}, not a supply voltage") from None
-    if not 0.5 < vdd < 2:
-        raise DataError(f"SIGNOFF_VDD {vdd} V is outside 0.5 to 2 V")
-    return vdd
-
-
 def post_hold(folder):
     path = folder / "hold.dat"
     data = read_wrdata(path)
@@ -135,7 +125,7 @@ def main(arguments):
         return 2
     try:
         lines = KINDS[arguments[0]](Path(folder))
-    except (measure.MeasurementError, DataError) as problem:
+    except (measure.MeasurementError, DataError, BenchError) as problem:
         print(f"post.py {arguments[0]} failed: {problem}", file=sys.stderr)
         return 1
     print("\n".join(lines))
