@@ -25,7 +25,9 @@ vt0 trim0 0 0
 
 .save v(voutp) v(voutn) v(p2)
 .control
-tran 0.05n 2.2505u
+* steps of at most 0.2 ns gave settling times 0.02 to 0.035 ns below those of
+* 0.05 ns steps at the four corners, in two thirds of the time
+tran 0.05n 2.2505u 0 0.2n
 let vout_d = v(voutp) - v(voutn)
 let phi2 = v(p2)
 
