@@ -97,15 +97,15 @@ Performance
 
 Every row of the specification is listed with its least, typical and greatest
 value over the sign-off corners, from the whole CI run of 2026-12-25 on a
-clean clone of commit 991f7fd ("Hold flow in CI's tool check, planted
-trim-unit fault for the model's unit ratio ..."). The plots and tables of
-this datasheet were made by doc/make_plots.py from the records of that run.
-Whole-stage figures come from transistor runs in which the OTA core is the drawn cell, extracted by Magic
-with capacitance only, and the bias, sampler, trim array and phase generator
-are schematics with the kit's junction areas and estimated wire loads. The
-boost and CMFB loop decks wire the schematics of the core themselves, because
-their probes sit inside it. Each figure is read in the stage's periodic
-steady state, after 12 periods of start-up.
+clean clone of commit 5535790 ("Settle deck: steps of at most 0.2 ns, within
+0.035 ns of 0.05 ns steps at the four corners"). The plots and tables of this
+datasheet were made by doc/make_plots.py from the records of that run.
+Whole-stage figures come from transistor runs in which the OTA core is the
+drawn cell, extracted by Magic with capacitance only, and the bias, sampler,
+trim array and phase generator are schematics with the kit's junction areas
+and estimated wire loads. The boost and CMFB loop decks wire the schematics of
+the core themselves, because their probes sit inside it. Each figure is read
+in the stage's periodic steady state, after 12 periods of start-up.
 
 .. include:: performance.rst
 

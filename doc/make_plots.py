@@ -28,7 +28,7 @@ from scstage.wrdata import column, read_wrdata  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 DOC = ROOT / "doc"
-SIZE = (6.4, 4.2)
+SIZE = (6.4, 4.6)
 DPI = 90
 
 # where each row's figure comes from

@@ -60,9 +60,9 @@ and phase generator are schematics with the kit's junction areas and the
 estimated wire loads. The cmloop and boostloop decks wire the OTA, boost and
 CMFB schematics themselves, because their probes sit inside the core, so
 their figures are from the schematic. Every figure below is from one run:
-the whole CI run of 2026-12-25 on a clean clone of commit 991f7fd ("Hold
-flow in CI's tool check, planted trim-unit fault for the model's unit ratio
-...") (`.ci/run`, which runs `signoff run` on signoff/ota_core.toml and then
+the whole CI run of 2026-12-25 on a clean clone of commit 5535790 ("Settle
+deck: steps of at most 0.2 ns, within 0.035 ns of 0.05 ns steps at the four
+corners") (`.ci/run`, which runs `signoff run` on signoff/ota_core.toml and then
 on signoff/sc_gain_stage.toml), which ended SIGNOFF PASS for the core and
 SIGNOFF OPEN for the stage, with every row met and three planted faults
 listed as misses. The datasheet, doc/datasheet.rst, gives the same run's
@@ -137,14 +137,16 @@ reason, in signoff/pending.
 
 ## Run time
 
-The whole CI run named above took 27 min 31 s on 8 cores. `make test` within
-it took 1651 s, of which the stage's sign-off benches took 1084 s and its
-planted faults 547 s; the core's configuration, with DRC, LVS, extraction and
+The whole CI run named above took 23 min 50 s on 8 cores. `make test` within
+it took 1428 s, of which the stage's sign-off benches took 1159 s and its
+planted faults 253 s; the core's configuration, with DRC, LVS, extraction and
 its loop bench, took under a minute. The model bench takes about 3.4
 CPU-minutes a corner, the hold flow about one minute on two threads. The
-small-signal decks run their clocked network for 4.5 us before they read
-their ties; the whole-stage decks start near the periodic state and read
-after 12 periods.
+settle deck caps its time step at 0.2 ns, which cut the planted faults from
+547 s to 253 s (the run before it, on commit 991f7fd, took 27 min 31 s) and
+moved the settling times by 0.02 to 0.035 ns. The small-signal decks run
+their clocked network for 4.5 us before they read their ties; the
+whole-stage decks start near the periodic state and read after 12 periods.
 
 ## Documents
 
