@@ -26,9 +26,9 @@ def phase(start, target, rate=0.09e9, tau=2.4e-9, delay=2.5e-9, kick=0.0, length
 
 def with_clock(time, value):
     phi2 = np.where((time >= EDGE) & (time < EDGE + 48e-9), 1.2, 0.0)
-    lead = np.arange(0, EDGE, STEP)
-    return (np.concatenate([lead, time]), np.concatenate([np.full(lead.size, value[0]), value]),
-            np.concatenate([np.zeros(lead.size), phi2]))
+    before = np.arange(0, EDGE, STEP)
+    return (np.concatenate([before, time]), np.concatenate([np.full(before.size, value[0]), value]),
+            np.concatenate([np.zeros(before.size), phi2]))
 
 
 @pytest.mark.parametrize("tau", [1.2e-9, 2.4e-9])
