@@ -17,11 +17,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from scstage import measure, model_fit, trim  # noqa: E402
-from scstage.runs import (STAGE_FILES, BenchError, environment_path, prepare, pwl, run_deck,  # noqa: E402
-                          simulate, supply)
+from scstage.runs import (PERIOD, BenchError, environment_path, periodic_drift, prepare, pwl,  # noqa: E402
+                          run_deck, simulate, stage_head, supply)
 from scstage.wrdata import DataError, column  # noqa: E402
 
-PERIOD = 100e-9
 EDGE = 50.75e-9
 CHANGE = 25e-9
 LEVEL_EDGE = 1e-9
@@ -29,8 +28,6 @@ TIME_STEP = 0.05e-9
 # 0.2 ns steps gave the parameters of 0.05 ns steps to four digits at tt, in half the time
 MAX_STEP = 0.2e-9
 CODE = 16
-DRIFT_READS = (0.9955e-6, 1.1955e-6)
-DRIFT_LIMIT = 20e-6
 
 # input of each sample in the parameter run: start-up and offset, a small step
 # for tau, two dc levels for the gain, with a large step between them for the slew
@@ -121,13 +118,7 @@ def stage_deck(title, levels, data_file, header, netlist, fixture, root=ROOT):
     stop = len(levels) * PERIOD
     bits = trim.code_bits(CODE)
     lines = [
-        title,
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        *(f'.include "{root / name}"' for name in STAGE_FILES),
-        f'.include "{fixture}"',
-        f".param period={PERIOD:g}",
-        ".options method=gear reltol=1e-4",
+        *stage_head(title, header, netlist, fixture, root),
         "",
         f"vsig sd 0 {level_wave(levels)}",
         "vhold hold_req 0 0",
@@ -155,12 +146,9 @@ def stage_run(folder, name, title, levels, header, netlist, fixture):
         time = column(record, "time", source)
         vout_d = column(record, "v(voutp)", source) - column(record, "v(voutn)", source)
         phi2 = column(record, "v(p2)", source)
-        moved = measure.drift(time, vout_d, *DRIFT_READS)
-    except (DataError, measure.MeasurementError) as problem:
+    except DataError as problem:
         raise BenchError(f"{source}: {problem}") from None
-    if moved > DRIFT_LIMIT:
-        raise BenchError(f"{source}: the output moved {moved * 1e6:.3g} uV in two periods at a fixed input, "
-                         f"so the stage is not periodic yet")
+    moved = periodic_drift(time, vout_d, source, "the first change of the input")
     return time, vout_d, phi2, moved, seconds
 
 

@@ -12,12 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from scstage import measure, trim  # noqa: E402
-from scstage.runs import (STAGE_FILES, BenchError, environment_path, prepare, pwl,  # noqa: E402
-                          simulate, supply)
+from scstage import trim  # noqa: E402
+from scstage.runs import (PERIOD, BenchError, environment_path, periodic_drift, prepare, pwl,  # noqa: E402
+                          simulate, stage_head, supply)
 from scstage.wrdata import DataError, column  # noqa: E402
 
-PERIOD = 100e-9
 START = 1.2e-6
 CYCLE = 1.0e-6
 REQUEST_OFFSET = 25e-9
@@ -27,8 +26,6 @@ RESET_END = 0.2e-6
 EDGE = 0.5e-9
 LEVEL_EDGE = 1e-9
 TIME_STEP = 1e-9
-DRIFT_READS = (0.9955e-6, 1.1955e-6)
-DRIFT_LIMIT = 20e-6
 
 @dataclass(frozen=True)
 class Schedule:
@@ -74,13 +71,7 @@ def deck(title, schedule, data_file, header, netlist, fixture, root=ROOT):
     reset_points = [(0.0, "0"), (RESET_END, "0"), (RESET_END + EDGE, "{vdd}"), (schedule.stop, "{vdd}")]
 
     lines = [
-        title,
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        *(f'.include "{root / name}"' for name in STAGE_FILES),
-        f'.include "{fixture}"',
-        f".param period={PERIOD:g}",
-        ".options method=gear reltol=1e-4",
+        *stage_head(title, header, netlist, fixture, root),
         "",
         "* differential input levels",
         f"vsig sd 0 {step_wave(schedule, [f'{step.level:.6g}' for step in steps])}",
@@ -126,13 +117,9 @@ def drift(record, source):
     try:
         time = column(record, "time", source)
         output = column(record, "voutp", source) - column(record, "voutn", source)
-        moved = measure.drift(time, output, *DRIFT_READS)
-    except (DataError, measure.MeasurementError) as problem:
+    except DataError as problem:
         raise BenchError(str(problem)) from None
-    if moved > DRIFT_LIMIT:
-        raise BenchError(f"{source}: the output moved {moved * 1e6:.3g} uV in two periods before the "
-                         f"first hold request, so the stage is not periodic yet")
-    return moved
+    return periodic_drift(time, output, source, "the first hold request")
 
 
 def run(simulator=simulate, root=ROOT):

@@ -11,6 +11,7 @@ import resource
 import subprocess
 from pathlib import Path
 
+from scstage import measure
 from scstage.wrdata import DataError, column, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -23,6 +24,11 @@ SIMULATION_ERRORS = re.compile(
     r"Timestep too small|timestep too small|no such command|Unable to open|"
     r"mismatched XSPICE/co-simulator|"
     r"^Undefined parameter|Too (few|many) parameters|is not a valid .* line", re.M)
+PERIOD = 100e-9
+
+# held output at the read instants of samples 9 and 11, at the same input
+DRIFT_READS = (0.9955e-6, 1.1955e-6)
+DRIFT_LIMIT = 20e-6
 
 
 class BenchError(Exception):
@@ -31,6 +37,31 @@ class BenchError(Exception):
 
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
+
+
+def stage_head(title, header, netlist, fixture, root=ROOT):
+    """First lines of a whole-stage deck: the corner, the cells, the stage top and the fixture."""
+    return [
+        title,
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        *(f'.include "{root / name}"' for name in STAGE_FILES),
+        f'.include "{fixture}"',
+        f".param period={PERIOD:g}",
+        ".options method=gear reltol=1e-4",
+    ]
+
+
+def periodic_drift(time, vout_d, source, before):
+    """Change of the held output over two periods before the stimulus, refused above DRIFT_LIMIT."""
+    try:
+        moved = measure.drift(time, vout_d, *DRIFT_READS)
+    except measure.MeasurementError as problem:
+        raise BenchError(f"{source}: {problem}") from None
+    if moved > DRIFT_LIMIT:
+        raise BenchError(f"{source}: the output moved {moved * 1e6:.3g} uV in two periods before {before}, "
+                         f"so the stage is not periodic yet")
+    return moved
 
 
 def fixture_text(root=ROOT):
