@@ -148,7 +148,7 @@ def stage_run(folder, name, title, levels, header, netlist, fixture):
         phi2 = column(record, "v(p2)", source)
     except DataError as problem:
         raise BenchError(f"{source}: {problem}") from None
-    moved = periodic_drift(time, vout_d, source, "the first change of the input")
+    moved = periodic_drift(time, vout_d, source)
     return time, vout_d, phi2, moved, seconds
 
 

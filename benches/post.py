@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures from the wrdata file that a deck leaves in $SIGNOFF_DIR.
 
-Usage: python3 benches/post.py sine|settle|loop|cmloop|boostloop|hold
+Usage: python3 benches/post.py sine|settle|settle_held|loop|cmloop|boostloop|hold
 """
 
 import os
@@ -60,13 +60,23 @@ def read_final(path):
     return found["final"], found["t0"]
 
 
-def post_settle(folder):
+def post_settle(folder, held=False):
+    """settle_ns and the step it settles; a lower bound, said so, where the output never enters the band."""
     path = folder / "settle.dat"
     final, t0 = read_final(folder / "settle.final")
     data = read_wrdata(path)
     result = measure.settling_time(column(data, "time", path), column(data, "vout_d", path),
-                                   column(data, "phi2", path), t0, final)
-    return [f"settle_ns = {result.settle_time * 1e9:.6g}", f"step_v = {result.step:.6g}"]
+                                   column(data, "phi2", path), t0, final, held=held)
+    lines = [f"settle_ns = {result.settle_time * 1e9:.6g}", f"step_v = {result.step:.6g}"]
+    if not result.settled:
+        lines.append(f"note: settle_ns is a lower bound, the output is still {result.end_error * 1e3:.4g} mV "
+                     f"from its final value at the end of the phase, outside the {result.band * 1e3:.4g} mV band")
+    return lines
+
+
+def post_settle_held(folder):
+    """The same, read in the stage's own phase held past the end of the bench phase."""
+    return post_settle(folder, held=True)
 
 
 def loop_result(path):
@@ -111,7 +121,7 @@ def post_hold(folder):
     return [f"droop_mv = {result.droop * 1e3:.6g}"]
 
 
-KINDS = {"sine": post_sine, "settle": post_settle, "loop": post_loop, "cmloop": post_cmloop,
+KINDS = {"sine": post_sine, "settle": post_settle, "settle_held": post_settle_held, "loop": post_loop, "cmloop": post_cmloop,
          "boostloop": post_boostloop, "hold": post_hold}
 
 

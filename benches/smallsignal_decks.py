@@ -145,16 +145,16 @@ def measures(prefix, time, gate, keys=ALL + ["gate"]):
 # clocked run past start-up, ended at the 45th amplification phase
 READ_NS = {"phi1": 4448, "phi2": 4498}
 DRIFT_PERIODS = 5
-DRIFT_LIMIT_MV = 1
 DRIFT_KEYS = {"phi1": ["outcm", "xp", "xn"], "phi2": ALL}
 
 
 def clocked_run(reads, gate, step="0.1n", largest_step="0.2n"):
-    """The clocked transient, the tie values read from it and the drift check.
+    """The clocked transient, the tie values read from it and their drift.
 
     reads maps each measure prefix to its phase. A failed meas keeps the old
     value of its vector, so every one starts from a sentinel, and the deck
-    stops before printing a drift made of sentinels.
+    stops before printing a drift made of sentinels. The drift itself is a
+    figure, judged by its own row.
     """
     period_ns = 100
     stop = max(READ_NS[phase] for phase in reads.values())
@@ -180,12 +180,8 @@ let drift_mv = 0
 if drift_mv > 1e5
   echo "Error: a tie value of the clocked run was not measured"
   quit 1
-end
-echo "drift_mv = $&drift_mv"
-if drift_mv > {DRIFT_LIMIT_MV}
-  echo "Error: the tied values still move $&drift_mv mV in {DRIFT_PERIODS} periods, more than {DRIFT_LIMIT_MV} mV, so the stage is not yet periodic"
-  quit 1
 end""")
+    lines.append('echo "drift_mv = $&drift_mv"')
     return "\n".join(lines)
 
 

@@ -119,7 +119,7 @@ def drift(record, source):
         output = column(record, "voutp", source) - column(record, "voutn", source)
     except DataError as problem:
         raise BenchError(str(problem)) from None
-    return periodic_drift(time, output, source, "the first hold request")
+    return periodic_drift(time, output, source)
 
 
 def run(simulator=simulate, root=ROOT):

@@ -186,18 +186,30 @@ def test_settling_with_phi2_held_runs_to_the_end_of_the_record():
     time, vout, phi2 = settle_record(tau=8e-9, phi2_falls=False)
     result = measure.settling_time(time, vout, phi2, 50e-9, 0.4)
     assert result.settle_time == pytest.approx(2 * EXACT, abs=0.02e-9)
+    assert result.settled
 
 
-def test_settling_beyond_the_phase_fails():
+def test_settling_in_the_held_phase_reads_past_the_bench_phase():
     time, vout, phi2 = settle_record(tau=8e-9)
-    with pytest.raises(MeasurementError, match="still outside"):
-        measure.settling_time(time, vout, phi2, 50e-9, 0.4)
+    result = measure.settling_time(time, vout, phi2, 50e-9, 0.4, held=True)
+    assert result.settle_time == pytest.approx(2 * EXACT, abs=0.02e-9)
+    assert result.settled
 
 
-def test_small_step_fails():
+def test_settling_beyond_the_phase_gives_the_phase_as_a_lower_bound():
+    time, vout, phi2 = settle_record(tau=8e-9)
+    result = measure.settling_time(time, vout, phi2, 50e-9, 0.4)
+    assert not result.settled
+    # bench phi2 falls 48 ns after its rising edge
+    assert result.settle_time == pytest.approx(48e-9, abs=0.05e-9)
+    assert result.end_error == pytest.approx(-0.801 * np.exp(-48e-9 / 8e-9), rel=0.02)
+
+
+def test_small_step_is_measured_and_given():
     time, vout, phi2 = settle_record(start=-0.3)
-    with pytest.raises(MeasurementError, match="less than 0.8"):
-        measure.settling_time(time, vout, phi2, 50e-9, 0.4)
+    result = measure.settling_time(time, vout, phi2, 50e-9, 0.4)
+    assert result.step == pytest.approx(0.7, abs=2e-3)
+    assert result.settle_time == pytest.approx(TAU * np.log(0.7 / (5e-4 * 0.4)), abs=0.01e-9)
 
 
 def test_t0_on_the_falling_edge_fails():

@@ -2,6 +2,7 @@ import importlib.util
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from scstage import measure
@@ -85,3 +86,39 @@ def test_boostloop_with_a_garbled_record_fails(tmp_path):
     (tmp_path / "loop_n.dat").write_text("\n".join(text) + "\n")
     with pytest.raises(DataError):
         post.post_boostloop(tmp_path)
+
+
+def write_settle_record(folder, tau):
+    from test_measure import settle_record
+    time, vout, phi2 = settle_record(tau=tau)
+    rows = "\n".join(f"{t:.10e} {v:.10e} {p:.10e}" for t, v, p in zip(time, vout, phi2))
+    (folder / "settle.dat").write_text("time vout_d phi2\n" + rows + "\n")
+    (folder / "settle.final").write_text("final = 0.4\nt0 = 50e-9\n")
+
+
+def test_settle_inside_the_phase_has_no_note(tmp_path):
+    write_settle_record(tmp_path, 4e-9)
+    lines = post.post_settle(tmp_path)
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(4 * np.log(0.801 / 2e-4), abs=0.01)
+    assert not any(line.startswith("note:") for line in lines)
+
+
+def test_settle_past_the_phase_is_a_lower_bound_said_so(tmp_path):
+    write_settle_record(tmp_path, 8e-9)
+    lines = post.post_settle(tmp_path)
+    assert lines[0] == "settle_ns = 48"
+    assert lines[-1].startswith("note: settle_ns is a lower bound")
+
+
+def test_settle_held_reads_past_the_bench_phase(tmp_path):
+    write_settle_record(tmp_path, 8e-9)
+    lines = post.post_settle_held(tmp_path)
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(8 * np.log(0.801 / 2e-4), abs=0.02)
+    assert not any(line.startswith("note:") for line in lines)
+
+
+def test_settle_without_its_final_value_fails(tmp_path):
+    write_settle_record(tmp_path, 4e-9)
+    (tmp_path / "settle.final").write_text("t0 = 50e-9\n")
+    with pytest.raises(DataError, match="no final"):
+        post.post_settle(tmp_path)

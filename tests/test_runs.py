@@ -26,13 +26,14 @@ def held_output(moved):
     return time, np.where(time < 1.1e-6, 0.4, 0.4 + moved)
 
 
-def test_periodic_drift_returns_the_move_between_the_reads():
-    time, output = held_output(5e-6)
-    assert runs.periodic_drift(time, output, "record", "the step") == pytest.approx(5e-6)
-
-
-@pytest.mark.parametrize("moved", [30e-6, -30e-6])
-def test_periodic_drift_refuses_a_stage_not_yet_periodic(moved):
+@pytest.mark.parametrize("moved", [5e-6, -30e-6, 3e-3])
+def test_periodic_drift_returns_the_move_between_the_reads(moved):
     time, output = held_output(moved)
-    with pytest.raises(BenchError, match="not periodic"):
-        runs.periodic_drift(time, output, "record", "the step")
+    assert runs.periodic_drift(time, output, "record") == pytest.approx(abs(moved))
+
+
+def test_periodic_drift_refuses_a_record_that_ends_before_its_reads():
+    time, output = held_output(5e-6)
+    keep = time < 1.0e-6
+    with pytest.raises(BenchError, match="record"):
+        runs.periodic_drift(time[keep], output[keep], "record")

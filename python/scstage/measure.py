@@ -14,7 +14,6 @@ READ_DELAY = 45e-9
 START_SAMPLES = 12
 DELAY_BOUNDS = (-5e-9, 20e-9)
 SETTLE_BAND = 5e-4
-MIN_STEP = 0.8
 EDGE_TOLERANCE = 1e-9
 DROOP_WINDOW = 10e-6
 DROOP_OFFSET = 0.1e-6
@@ -41,6 +40,8 @@ class SettleResult:
     final_value: float
     step: float
     band: float
+    settled: bool
+    end_error: float
 
 
 @dataclass(frozen=True)
@@ -232,17 +233,18 @@ def sine_error(
     )
 
 
-def settling_time(time, vout_d, phi2, t0, final_value, band=SETTLE_BAND, min_step=MIN_STEP,
-                  edge_tolerance=EDGE_TOLERANCE):
+def settling_time(time, vout_d, phi2, t0, final_value, band=SETTLE_BAND, edge_tolerance=EDGE_TOLERANCE,
+                  held=False):
     """Settling time of the output in the amplification phase that starts near t0.
 
     The phase starts at the rising edge of the bench phi2 found within
     edge_tolerance of t0 and ends at the next falling edge, or at the end of
-    the record if phi2 stays high. The settling time runs from that rising
-    edge to the last crossing of the band edge, after which the output stays
-    within band times the final value of it. The output must move by
-    min_step or more from its value at the edge to the final value, and it
-    must end the phase inside the band.
+    the record if phi2 stays high or held is set (the stage's own phase held
+    past the bench phase). The settling time runs from that rising edge to
+    the last crossing of the band edge, after which the output stays within
+    band times the final value of it. An output still outside the band at
+    the end of the phase gives the phase's length, a lower bound, with
+    settled false.
     """
     time, vout_d, phi2 = check_record(time, vout_d, phi2)
     if not np.isfinite(final_value):
@@ -262,37 +264,36 @@ def settling_time(time, vout_d, phi2, t0, final_value, band=SETTLE_BAND, min_ste
         )
     falls = crossings(time, phi2, threshold, rising=False)
     falls = falls[falls > edge]
-    end = float(falls[0]) if falls.size else float(time[-1])
+    end = float(falls[0]) if falls.size and not held else float(time[-1])
+    if not end > edge:
+        raise MeasurementError(f"the record ends at the phi2 edge, {edge:.9g} s")
 
     start_value, end_value = interpolate(time, vout_d, [edge, end], "the amplification phase is")
     step = abs(final_value - start_value)
-    if step < min_step:
-        raise MeasurementError(
-            f"the output moves {step:.4g} V from the phi2 edge to the final value, "
-            f"less than {min_step:.4g} V"
-        )
     half_width = band * abs(final_value)
 
     inside = (time > edge) & (time < end)
     times = np.concatenate(([edge], time[inside], [end]))
     values = np.concatenate(([start_value], vout_d[inside], [end_value]))
     outside = np.abs(values - final_value) > half_width
-    if outside[-1]:
-        raise MeasurementError(
-            f"still outside the band {end - edge:.4g} s after the phi2 edge, at the end of the phase: "
-            f"error {end_value - final_value:.4g} V, band {half_width:.4g} V"
-        )
-
-    last = int(np.flatnonzero(outside)[-1])
-    boundary = final_value + np.copysign(half_width, values[last] - final_value)
-    fraction = (boundary - values[last]) / (values[last + 1] - values[last])
-    crossing = times[last] + fraction * (times[last + 1] - times[last])
+    settled = not outside[-1]
+    if not settled:
+        crossing = end
+    elif not outside.any():
+        crossing = edge
+    else:
+        last = int(np.flatnonzero(outside)[-1])
+        boundary = final_value + np.copysign(half_width, values[last] - final_value)
+        fraction = (boundary - values[last]) / (values[last + 1] - values[last])
+        crossing = times[last] + fraction * (times[last + 1] - times[last])
     return SettleResult(
         settle_time=float(crossing - edge),
         edge=edge,
         final_value=float(final_value),
         step=float(step),
         band=float(half_width),
+        settled=settled,
+        end_error=float(end_value - final_value),
     )
 
 

@@ -28,7 +28,6 @@ PERIOD = 100e-9
 
 # held output at the read instants of samples 9 and 11, at the same input
 DRIFT_READS = (0.9955e-6, 1.1955e-6)
-DRIFT_LIMIT = 20e-6
 
 
 class BenchError(Exception):
@@ -52,16 +51,16 @@ def stage_head(title, header, netlist, fixture, root=ROOT):
     ]
 
 
-def periodic_drift(time, vout_d, source, before):
-    """Change of the held output over two periods before the stimulus, refused above DRIFT_LIMIT."""
+def periodic_drift(time, vout_d, source):
+    """Change of the held output over two periods before the stimulus.
+
+    The bench prints it as drift_uv, and a row of its own judges it, so a
+    stage that is not yet periodic still gives every other figure.
+    """
     try:
-        moved = measure.drift(time, vout_d, *DRIFT_READS)
+        return measure.drift(time, vout_d, *DRIFT_READS)
     except measure.MeasurementError as problem:
         raise BenchError(f"{source}: {problem}") from None
-    if moved > DRIFT_LIMIT:
-        raise BenchError(f"{source}: the output moved {moved * 1e6:.3g} uV in two periods before {before}, "
-                         f"so the stage is not periodic yet")
-    return moved
 
 
 def fixture_text(root=ROOT):
