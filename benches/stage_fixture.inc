@@ -7,8 +7,11 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vss vss 0 0
 
-* input, common mode at half the supply, 1 kohm per leg
-vcm cm 0 {vdd/2}
+* input, common mode at half the supply moved by icm, 1 kohm per leg
+* the operating point is taken at half the supply, and the move follows in
+* the first 0.2 us, well before any read
+.param icm=0
+vcm cm 0 pwl(0 {vdd/2} 20n {vdd/2} 200n {vdd/2+icm})
 esp sp cm sd 0 0.5
 esn sn cm sd 0 -0.5
 rinp sp vinp 1k
