@@ -121,8 +121,10 @@ repeat 40
   let now_gp = v(xsamp.xfp.gate)
   let now_gn = v(xsamp.xfn.gate)
   let now_outcm = (v(voutp) + v(voutn))/2
+  let worst = 0
   foreach key xp xn bsp bsn gs gp gn outcm
     let e_$key = now_$key - {$clocked}.tr_$key
+    let worst = max(worst, abs(e_$key))
     let vt_$key = @vt$key[dc]
     let step = e_$key
     let moved = vt_$key - {$previous}.vt_$key
@@ -133,6 +135,9 @@ repeat 40
       end
     end
     alter vt$key dc = vt_$key - step
+  end
+  if worst < 1e-05
+    break
   end
 end
 op

@@ -145,8 +145,10 @@ repeat 4
   let now_xp = v(xp)
   let now_xn = v(xn)
   let now_outcm = (v(voutp) + v(voutn))/2
+  let worst = 0
   foreach key xp xn outcm
     let e_$key = now_$key - {$clocked}.tr1_$key
+    let worst = max(worst, abs(e_$key))
     let vt_$key = @vt$key[dc]
     let step = e_$key
     let moved = vt_$key - {$previous}.vt_$key
@@ -157,6 +159,9 @@ repeat 4
       end
     end
     alter vt$key dc = vt_$key - step
+  end
+  if worst < 1e-05
+    break
   end
 end
 op
@@ -197,8 +202,10 @@ repeat 40
   set previous = $curplot
   op
   let now_outcm = (v(voutp) + v(voutn))/2
+  let worst = 0
   foreach key outcm
     let e_$key = now_$key - {$clocked}.tr1_$key
+    let worst = max(worst, abs(e_$key))
     let vt_$key = @vt$key[dc]
     let step = e_$key
     let moved = vt_$key - {$previous}.vt_$key
@@ -209,6 +216,9 @@ repeat 40
       end
     end
     alter vt$key dc = vt_$key - step
+  end
+  if worst < 1e-05
+    break
   end
 end
 op
@@ -262,8 +272,10 @@ repeat 40
   let now_gp = v(xsamp.xfp.gate)
   let now_gn = v(xsamp.xfn.gate)
   let now_outcm = (v(voutp) + v(voutn))/2
+  let worst = 0
   foreach key xp xn bsp bsn gs gp gn outcm
     let e_$key = now_$key - {$clocked}.tr2_$key
+    let worst = max(worst, abs(e_$key))
     let vt_$key = @vt$key[dc]
     let step = e_$key
     let moved = vt_$key - {$previous}.vt_$key
@@ -274,6 +286,9 @@ repeat 40
       end
     end
     alter vt$key dc = vt_$key - step
+  end
+  if worst < 1e-05
+    break
   end
 end
 op

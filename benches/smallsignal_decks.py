@@ -201,6 +201,12 @@ def set_ties(prefix):
 end
 alter vtoutcm dc = {{$clocked}}.{prefix}_outcm - {{$clocked}}.{prefix}_gate"""
 
+# each op starts again from gmin stepping, and at ss_cold one of forty passes
+# once needed ngspice's transient operating point, so the passes end once
+# every tied node is within 10 uV
+TRIM_DONE_V = 1e-5
+
+
 def trim(prefix, keys, passes=40):
     nows = "\n".join(f"let now_{k} = {NODES[k]}" for k in keys)
     nows_in = "\n".join(f"  let now_{k} = {NODES[k]}" for k in keys)
@@ -216,8 +222,10 @@ repeat {passes}
   set previous = $curplot
   op
 {nows_in}
+  let worst = 0
   foreach key {keylist}
     let e_$key = now_$key - {{$clocked}}.{prefix}_$key
+    let worst = max(worst, abs(e_$key))
     let vt_$key = @vt$key[dc]
     let step = e_$key
     let moved = vt_$key - {{$previous}}.vt_$key
@@ -228,6 +236,9 @@ repeat {passes}
       end
     end
     alter vt$key dc = vt_$key - step
+  end
+  if worst < {TRIM_DONE_V}
+    break
   end
 end
 op"""
