@@ -327,3 +327,49 @@ take at the slow corners. A row with no value at two corners is not a miss
 to sign-off, so the fault stays as a listed miss, and a slipped decimal point
 in the trim unit capacitor, which moves the model's unit ratio and drops the
 gain to about 1.25, fails function_typical with 16.5% of full scale at tt.
+
+Faults that only stopped the benches
+------------------------------------
+
+The sink and tail faults were listed misses, because each patched stage
+never became periodic at some corner and the whole-stage decks then stopped
+at their drift check with no figure, which sign-off does not count as a row
+going from pass to fail. Every deck now prints its drift and carries on, and
+rows of the project's own hold the drift at 20 uV for the whole-stage decks
+and 1 mV for the ties of the small-signal decks. Where the output has not
+entered the 0.05% band by the end of the amplification phase, the settle
+post gives the phase's length as settle_ns, a lower bound said so beside it,
+and the output step is a figure of its own (settle_step, at least 0.8 V)
+instead of a refusal. In a faults run (signoff run --only faults) the sink
+fault then gave settle_ns = 48 at every corner, a lower bound with the
+output 2.3 to 6.9 mV from its final value at the end of the phase, a step
+of 0.29 to 0.50 V and a drift of 1.2 to 18 mV.
+
+Input common mode below half the supply
+---------------------------------------
+
+With the input common mode 50 mV below half the supply, the sine deck at
+ss_cold stopped before its first time step: dynamic and true gmin stepping
+and source stepping failed, and ngspice's transient operating point stopped
+with too small a time step. The fixture takes its operating point with both
+phases high, so the input, the Cf bottom plates and the outputs are joined
+through the on switches, and a low input put that joined network where
+Newton's method did not find the solution. The stage itself works there:
+with the operating point taken at half the supply and the common mode moved
+to its value in the first 0.2 us, the same run gave 0.032% of full scale and
+a drift of 3.5 uV (signoff sim of the sine bench at ss_cold, icm = -0.05).
+The fixture now starts every deck that way, and rows of the project's own
+run the sine at 50 mV either side of half the supply at every corner. Each
+operating point of these decks is found by ngspice's dynamic gmin stepping,
+as at half the supply.
+
+A transient operating point in the cmloop deck
+----------------------------------------------
+
+Sign-off noted that an operating point of the cmloop bench converged only by
+ngspice's transient fallback. The deck trims its ties with forty operating
+points a phase, each started again from gmin stepping, and at ss_cold one of
+them failed gmin and source stepping (signoff sim of the cmloop bench at
+ss_cold, ss_hot and ff_hot). The passes now end once every tied node is within
+10 uV of its clocked value. The same run then took 16 analyses instead of 90,
+with no transient operating point, and the margin stayed at 90.18 deg.
