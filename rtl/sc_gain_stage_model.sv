@@ -12,9 +12,12 @@
 // settle bench's step (-0.45 V to +0.45 V differential output, code 16), at
 // the read instant and over 40 to 47.5 ns after the phi2 edge.
 //
-// The defaults are the typical corner's, as the model bench printed them at tt,
-// and the hold droop is the hold bench's at ff_hot. The model bench sets every
-// parameter from its own transistor runs at each corner.
+// The defaults are the typical corner's, as the model bench printed them at tt.
+// The model bench sets every parameter but the droop from its own transistor
+// runs at each corner. The droop is not measured there: its default is the
+// hold bench's 0.0059 mV over 10 us at ff_hot in the whole CI run of commit
+// 5535790, and the model bench leaves it at 0, because its runs hold for less
+// than 1 us.
 module sc_gain_stage_model #(
     parameter real VDDA_V = 1.2,
 
