@@ -81,6 +81,8 @@ Operating range
      - -40 to 85 C
    * - sample rate
      - 10 MS/s (20 MS/s is a stretch goal, not met)
+   * - input common mode
+     - vdda/2 - 50 mV to vdda/2 + 50 mV
    * - output load
      - 2 pF a side
    * - output read instant
@@ -172,11 +174,14 @@ sample toward (1 + Cs/Cf(code)) (1 - gain error) times the sampled input, plus
 the offset and the memory term. It slews at the measured rate while the error
 exceeds slew rate times tau, then settles exponentially with tau, after a dead
 time from the phi2 edge. The sample carries a seeded gaussian draw of the
-input-referred noise, and the output droops at the hold bench's rate while
-phi2 is high. The model bench measures every parameter on the transistors at
-each corner, from one transient of the stage (offset, a small step for tau, DC
+input-referred noise, and the output droops while phi2 is high. The model
+bench measures every parameter but the droop on the transistors at each
+corner, from one transient of the stage (offset, a small step for tau, DC
 levels for the gain, a large step for the slew rate and the memory), the noise
-deck and an AC run of the kit's capacitors.
+deck and an AC run of the kit's capacitors. The droop is not measured there,
+because those runs hold for less than 1 us. Its default is the hold bench's
+0.0059 mV over 10 us at ff_hot from the whole CI run of commit 5535790, and
+the model bench runs the model with no droop.
 
 .. include:: model_parameters.rst
 
