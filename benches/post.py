@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures from the wrdata file that a deck leaves in $SIGNOFF_DIR.
 
-Usage: python3 benches/post.py sine|settle|loop|cmloop|boostloop|hold
+Usage: python3 benches/post.py sine|settle|loop|cmloop|boostloop|hold|memory
 """
 
 import os
@@ -16,6 +16,10 @@ from scstage.runs import BenchError, supply  # noqa: E402
 from scstage.wrdata import DataError, column, read_wrdata  # noqa: E402
 
 MIN_SINE_SAMPLES = 16
+PERIOD = 100e-9
+PHASE_DELAY = 50.5e-9
+MEMORY_STEP_SAMPLE = 12
+MEMORY_SETTLED_SAMPLE = 16
 
 
 def post_sine(folder):
@@ -111,8 +115,17 @@ def post_hold(folder):
     return [f"droop_mv = {result.droop * 1e3:.6g}"]
 
 
+def post_memory(folder):
+    path = folder / "memory.dat"
+    data = read_wrdata(path)
+    result = measure.memory(column(data, "time", path), column(data, "vout_d", path), column(data, "phi2", path),
+                            MEMORY_STEP_SAMPLE * PERIOD + PHASE_DELAY, MEMORY_SETTLED_SAMPLE * PERIOD + PHASE_DELAY)
+    return [f"memory_mv = {abs(result.error) * 1e3:.6g}", f"memory_ppm = {result.share * 1e6:.6g}",
+            f"step_v = {result.step:.6g}"]
+
+
 KINDS = {"sine": post_sine, "settle": post_settle, "loop": post_loop, "cmloop": post_cmloop,
-         "boostloop": post_boostloop, "hold": post_hold}
+         "boostloop": post_boostloop, "hold": post_hold, "memory": post_memory}
 
 
 def main(arguments):

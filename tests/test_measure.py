@@ -435,3 +435,74 @@ def test_garbled_drift_record_fails():
     vout[500] = np.nan
     with pytest.raises(MeasurementError, match="NaN"):
         measure.drift(time, vout, 0.2e-6, 0.8e-6)
+
+
+# memory
+
+STEP_EDGE = 12 * PERIOD + 50.5e-9
+SETTLED_EDGE = 16 * PERIOD + 50.5e-9
+
+
+def memory_record(share=4e-4, low=-0.45, high=0.45, tau=2e-9, samples=18):
+    """Samples at low up to 11, then at high; each phase keeps share of the previous sample."""
+    time = np.arange(0, samples * PERIOD, 0.25e-9)
+    phi2 = clock(time, 50e-9)
+    vout = np.full_like(time, low)
+    previous = low
+    for number in range(samples):
+        rise = number * PERIOD + 50.5e-9
+        target = low if number < 12 else high
+        target = target + share * (previous - target)
+        window = (time >= rise) & (time < rise + PERIOD)
+        vout[window] = target + (previous - target) * np.exp(-(time[window] - rise) / tau)
+        previous = target
+    return time, vout, phi2
+
+
+def test_memory_of_a_known_share():
+    result = measure.memory(*memory_record(), STEP_EDGE, SETTLED_EDGE)
+    assert result.error == pytest.approx(-4e-4 * 0.9, rel=1e-3)
+    assert result.share == pytest.approx(4e-4, rel=1e-3)
+    assert result.step == pytest.approx(0.9, rel=1e-3)
+
+
+def test_memory_of_a_falling_step_keeps_its_sign():
+    result = measure.memory(*memory_record(low=0.45, high=-0.45), STEP_EDGE, SETTLED_EDGE)
+    assert result.error == pytest.approx(4e-4 * 0.9, rel=1e-3)
+    assert result.share == pytest.approx(4e-4, rel=1e-3)
+
+
+def test_memory_of_a_stage_that_overshoots_is_negative():
+    result = measure.memory(*memory_record(share=-2e-4), STEP_EDGE, SETTLED_EDGE)
+    assert result.share == pytest.approx(-2e-4, rel=1e-3)
+
+
+def test_memory_without_memory_is_zero():
+    assert abs(measure.memory(*memory_record(share=0.0), STEP_EDGE, SETTLED_EDGE).error) < 1e-9
+
+
+def test_memory_with_swapped_edges_fails():
+    with pytest.raises(MeasurementError, match="not after"):
+        measure.memory(*memory_record(), SETTLED_EDGE, STEP_EDGE)
+
+
+def test_memory_of_a_small_step_fails():
+    with pytest.raises(MeasurementError, match="less than"):
+        measure.memory(*memory_record(low=0.0, high=0.4), STEP_EDGE, SETTLED_EDGE)
+
+
+def test_memory_off_the_phase_edge_fails():
+    with pytest.raises(MeasurementError, match="no phi2 rising edge"):
+        measure.memory(*memory_record(), STEP_EDGE + 20e-9, SETTLED_EDGE)
+
+
+def test_memory_of_a_short_record_fails():
+    with pytest.raises(MeasurementError, match="no phi2 rising edge|outside"):
+        measure.memory(*memory_record(samples=15), STEP_EDGE, SETTLED_EDGE)
+
+
+def test_memory_of_a_garbled_record_fails():
+    time, vout, phi2 = memory_record()
+    vout[4000] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.memory(time, vout, phi2, STEP_EDGE, SETTLED_EDGE)

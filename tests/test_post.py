@@ -6,7 +6,7 @@ import pytest
 
 from scstage import measure
 from scstage.wrdata import DataError
-from test_measure import FREQUENCY_SWEEP, probe_runs, two_pole
+from test_measure import FREQUENCY_SWEEP, memory_record, probe_runs, two_pole
 
 spec = importlib.util.spec_from_file_location("post", Path(__file__).resolve().parent.parent / "benches" / "post.py")
 post = importlib.util.module_from_spec(spec)
@@ -85,3 +85,32 @@ def test_boostloop_with_a_garbled_record_fails(tmp_path):
     (tmp_path / "loop_n.dat").write_text("\n".join(text) + "\n")
     with pytest.raises(DataError):
         post.post_boostloop(tmp_path)
+
+
+def write_memory_record(path, **options):
+    time, vout, phi2 = memory_record(**options)
+    lines = ["time vout_d phi2"] + [f"{a:.10e} {b:.10e} {c:.10e}" for a, b, c in zip(time, vout, phi2)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("low, high", [(-0.45, 0.45), (0.45, -0.45)])
+def test_memory_is_printed_in_mv_without_its_sign(tmp_path, low, high):
+    write_memory_record(tmp_path / "memory.dat", share=2e-4, low=low, high=high)
+    lines = post.post_memory(tmp_path)
+    assert lines[0].startswith("memory_mv = ")
+    assert float(lines[0].split("=")[1]) == pytest.approx(0.18, rel=1e-3)
+    assert float(lines[1].split("=")[1]) == pytest.approx(200, rel=1e-3)
+
+
+def test_memory_without_its_record_fails(tmp_path):
+    with pytest.raises(DataError):
+        post.post_memory(tmp_path)
+
+
+def test_memory_with_a_garbled_record_fails(tmp_path):
+    write_memory_record(tmp_path / "memory.dat")
+    text = (tmp_path / "memory.dat").read_text().splitlines()
+    text[5000] = text[5000].split(" ", 1)[0] + " x 0.0"
+    (tmp_path / "memory.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(DataError):
+        post.post_memory(tmp_path)

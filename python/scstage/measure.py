@@ -51,6 +51,16 @@ class LoopResult:
 
 
 @dataclass(frozen=True)
+class MemoryResult:
+    error: float
+    share: float
+    step: float
+    before: float
+    after: float
+    settled: float
+
+
+@dataclass(frozen=True)
 class DroopResult:
     droop: float
     hold_start: float
@@ -426,4 +436,52 @@ def droop(time, vout_d, held, threshold, window=DROOP_WINDOW, offset=DROOP_OFFSE
         droop=float(np.abs(values - reference).max()),
         hold_start=start,
         reference_time=reference_time,
+    )
+
+
+def phase_start(time, phi2, expected, edge_tolerance=EDGE_TOLERANCE):
+    """The rising edge of the bench phi2 within edge_tolerance of expected."""
+    time, phi2 = check_record(time, phi2)
+    rises = crossings(time, phi2, clock_threshold(phi2, "phi2"))
+    if rises.size == 0:
+        raise MeasurementError("phi2 never rises in the record")
+    edge = float(rises[np.argmin(np.abs(rises - expected))])
+    if abs(edge - expected) > edge_tolerance:
+        raise MeasurementError(f"no phi2 rising edge within {edge_tolerance:.3g} s of {expected:.9g} s "
+                               f"(nearest at {edge:.9g} s)")
+    return edge
+
+
+def memory(time, vout_d, phi2, step_edge, settled_edge, read_delay=READ_DELAY, min_step=MIN_STEP,
+           edge_tolerance=EDGE_TOLERANCE):
+    """Error that a large step leaves in the first sample after it.
+
+    The sample amplified from the phi2 edge near step_edge is read
+    read_delay after that edge and compared with the read of the later
+    sample at settled_edge, which has the same input. The read of the phase
+    before step_edge gives the previous sample, and the output must move by
+    min_step or more from it to the settled read. share is the error as a
+    part of that move, positive when the sample keeps some of the previous one.
+    """
+    time, vout_d, phi2 = check_record(time, vout_d, phi2)
+    if not settled_edge > step_edge:
+        raise MeasurementError(f"the settled sample at {settled_edge:.6g} s is not after the step at {step_edge:.6g} s")
+    edge = phase_start(time, phi2, step_edge, edge_tolerance)
+    reference = phase_start(time, phi2, settled_edge, edge_tolerance)
+    rises = crossings(time, phi2, clock_threshold(phi2, "phi2"))
+    earlier = rises[rises < edge - edge_tolerance]
+    if earlier.size == 0:
+        raise MeasurementError(f"no amplification phase before the one at {edge:.6g} s")
+    before, after, settled = interpolate(time, vout_d, [earlier[-1] + read_delay, edge + read_delay,
+                                                        reference + read_delay], "a read instant is")
+    step = settled - before
+    if abs(step) < min_step:
+        raise MeasurementError(f"the output moves {abs(step):.4g} V between the samples, less than {min_step:.4g} V")
+    return MemoryResult(
+        error=float(after - settled),
+        share=float((after - settled) / -step),
+        step=float(step),
+        before=float(before),
+        after=float(after),
+        settled=float(settled),
     )
