@@ -267,9 +267,16 @@ GUARDED = ("input_a", "input_b")
 # nearer the devices equally often
 SWAPPED = ("sink_b", "input_b", "cascode_p_a", "switch_p")
 
-# nets drawn as mirror images, left side first
+# nets drawn as mirror images, left side first; their columns are given in
+# this order, nearest the axis first
 MIRRORED_NETS = [("outp", "outn"), ("foldp", "foldn"), ("gcp", "gcn"), ("srcp", "srcn"),
-                 ("btp", "btn"), ("bdp", "bdn"), ("inn", "inp"), ("rtp", "rtn"), ("rbp", "rbn")]
+                 ("btp", "btn"), ("inn", "inp"), ("bdp", "bdn"), ("rtp", "rtn"), ("rbp", "rbn")]
+# The input columns keep the boost diode column between them and the output
+# columns, and each sits on the side of the other output. Because the outputs
+# are not reset, a summing node keeps the charge of any capacitance straight to
+# an output from the previous sample. An input column beside its own output's
+# column took 0.55 fF from it, and the stage kept 0.05% of each sample in the next.
+CROSSED_COLUMNS = [("inn", "inp")]
 
 
 class Row:
@@ -398,6 +405,8 @@ def take(x):
 
 
 for left, right in MIRRORED_NETS:
+    if (left, right) in CROSSED_COLUMNS:
+        left, right = right, left
     if left in needs_column and left not in columns:
         x = next(x for x in free if x < 0 and -x in free)
         add_column(left, x)

@@ -96,6 +96,16 @@ the kit's latch-up rule LU.b (farthest N+ corner 8.0 um from a substrate
 tie, limit 20 um) and the wide-metal spacing rules on the same GDS (no
 violation).
 
+The memory row, a row of the project's own, came after that run and is not
+in the table. Each sample keeps a share of the previous one, because the
+outputs are not reset. The memory bench reads the first sample after a step
+from -0.225 V to +0.225 V in at the read instant against a later sample of
+the same input (at most 0.2 mV). With the input columns of the drawn core
+moved away from the output columns it gives 0.100, 0.071, 0.080 and
+0.132 mV at tt, ss_cold, ss_hot and ff_hot, against 0.418 mV at tt before
+(`signoff sim` of the memory bench at each corner, extracted core; doc/failures.rst,
+Memory of the previous sample).
+
 Outside CI, the linearity bench (`signoff sim signoff/sc_gain_stage.toml
 linearity`, run at ss_cold and ss_hot on the extracted core after the run
 named above) puts the held gain at full scale 0.0049% below the gain at half
