@@ -117,11 +117,16 @@ and the gain error after trim from 3 samples at each corner (seeds 1 to 3),
 each trimmed to its own code.
 
 The stage keeps a small share of the previous sample in each new one, because
-the outputs are not reset between samples. The model bench measures this
-memory at each corner (230 to 530 ppm of the difference between the two
-samples). It acts as a linear filter on the sample stream, so it moves the
-gain at high input frequencies by about twice that share and adds no
-distortion.
+the outputs are not reset between samples. The model bench measures this memory
+at each corner, and the memory bench reads it as the error of the first sample
+after a step from -0.225 V to +0.225 V in (at most 0.2 mV). The model bench's
+figures in this datasheet, 230 to 530 ppm of the difference between the two
+samples, are from the drawn core before its input columns were moved away from
+the output columns. After the move the memory bench gives 0.100, 0.071, 0.080
+and 0.132 mV at tt, ss_cold, ss_hot and ff_hot, or 80 to 150 ppm (a signoff sim
+run of the memory bench at each corner, extracted core). The memory acts as a
+linear filter on the sample stream, so it moves the gain at high input
+frequencies by about twice that share and adds no distortion.
 
 .. figure:: settling.png
 
