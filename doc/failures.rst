@@ -334,48 +334,49 @@ Memory of the previous sample
 The first sample after a step from -0.225 V to +0.225 V in read 0.418 mV
 below a later sample of the same input at tt (0.353 mV at ss_hot, 0.482 mV
 at ff_hot), which is 390 to 540 ppm of the 0.9 V move, against 0.2 mV for
-the memory row (memory bench at those corners, extracted core). The error
-stayed through a 1 us hold (Model without memory), so it was not settling.
+the memory row (signoff sim of the memory bench at those corners, extracted
+core). The error stayed through a 1 us hold (Model without memory), so it
+was not settling.
 
 The cause was found in two transients at tt with the stimulus of the
 memory deck, one with the step and one at +0.225 V throughout, with
 zero-volt sources in series with the OTA inputs and the top-plate switches
-and their currents integrated by the simulator. Half a nanosecond before the phi2 edge the
-differential charge on the Cs, Cf and trim-unit plates of the summing nodes
-was the same in both runs to 0.009 fC, so the sampling phase, the shorted
-Cs plates and the trim switches carried no memory. At the read instant the
-step run held 0.51 fC more, and the same 0.51 fC had gone through the OTA
-input pins. The top-plate switches passed the same charge in both runs to
-0.0001 fC, although the phi2 edge took xp to -19 mV in the step run, so
-neither their channels nor their junctions lost charge.
+and their currents integrated by the simulator. Half a nanosecond before
+the phi2 edge the differential charge on the Cs, Cf and trim-unit plates of
+the summing nodes was the same in both runs to 0.009 fC, so the sampling
+phase, the shorted Cs plates and the trim switches carried no memory. At
+the read instant the step run held 0.51 fC more, and the same 0.51 fC had
+gone through the OTA input pins. The top-plate switches passed the same
+charge in both runs to 0.0001 fC, although the phi2 edge took xp to -19 mV
+in the step run, so neither their channels nor their junctions lost charge.
 
-The effect was linear in the step (463 ppm for a step from -0.1 V to
+The error was linear in the step (463 ppm for a step from -0.1 V to
 +0.1 V) and did not move with reltol 1e-5, steps of at most 0.02 ns,
 trapezoidal integration or the input pair's gate current switched off in
-its model (463 to 464 ppm). It came from the drawn core. The core's
-schematic gave 115 ppm, and the extracted core without the wiring
-capacitance of its input nets gave 83 ppm. The summing nodes are reset to
-vcm_x in phi1 while the outputs float at the previous sample, so any
-capacitance from a summing node straight to an output holds that sample's
-charge when the top-plate switch opens and hands it to the output in phi2.
-The share kept is about the difference between such capacitance to the own
-output and to the other output, over Cf. In the drawn core the metal3
-column of each input ran 1.9 um from the column of its own output, for
-0.55 and 0.38 fF against 0.13 fF to the other output, or about 280 ppm. The
-remaining 80 to 110 ppm comes through the OTA's own gate capacitance to
-nodes that follow the output at the end of each phase (the fold nodes move
-about 1.2 mV for a 0.45 V output).
+its model (463 to 464 ppm, memory deck at tt). It came from the drawn core.
+The core's schematic gave 115 ppm, and the extracted core without the
+wiring capacitance of its input nets gave 83 ppm. The summing nodes are
+reset to vcm_x in phi1 while the outputs float at the previous sample, so
+any capacitance from a summing node straight to an output holds that
+sample's charge when the top-plate switch opens and hands it to the output
+in phi2. The share kept is about the difference between such capacitance to
+the own output and to the other output, over Cf. In the drawn core the
+metal3 column of each input ran 1.9 um from the column of its own output,
+for 0.55 and 0.38 fF against 0.13 fF to the other output, or about
+280 ppm. The remaining 80 to 115 ppm, which the schematic core shows as
+well, was not traced further. It is likely capacitance inside the OTA to
+nodes that follow the output, such as the fold nodes, which moved 1.2 mV
+for a 0.45 V output.
 
-The fix is in the layout. The outputs stay unreset.
+The fix is in the layout, and the outputs stay unreset.
 
-==========================================================  =======  =======  =======  =======
-memory bench, mV at the read instant (extracted core)        tt       ss_cold  ss_hot   ff_hot
-==========================================================  =======  =======  =======  =======
-input columns beside their own outputs (before)              0.418             0.353    0.482
-attempt 1, each input column beside the other output         0.222             0.196
-attempt 2, the boost diode column between inputs and         0.0996   0.0708   0.0798   0.132
-outputs, each input on the side of the other output
-==========================================================  =======  =======  =======  =======
+=============================================================  ======  =======  ======  ======
+memory bench, mV (extracted core)                              tt      ss_cold  ss_hot  ff_hot
+=============================================================  ======  =======  ======  ======
+before, each input column beside its own output's              0.418            0.353   0.482
+attempt 1, each input column beside the other output's         0.222            0.196
+attempt 2, the boost diode columns between inputs and outputs  0.0996  0.0708   0.0798  0.132
+=============================================================  ======  =======  ======  ======
 
 The first attempt reversed the share (-246 ppm at tt) and missed at tt. In
 the second each input column couples 0.12 fF to each output, and the row is
