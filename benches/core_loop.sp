@@ -24,72 +24,72 @@ iprn 0 gxn dc 0 ac 0 180
 * feedback network at code 16 without its switches, sizes from the sampler and trim array
 * netlists: cs bottom plates shorted, cf main and the selected trim units on the
 * outputs, idle units on vocm
-xcsp xp bs cap_cmim w=28.23u l=28.23u mm_ok=1
-xcsn xn bs cap_cmim w=28.23u l=28.23u mm_ok=1
-xcfp xp voutp cap_cmim w=27.735u l=27.735u mm_ok=1
-xcfn xn voutn cap_cmim w=27.735u l=27.735u mm_ok=1
-xusp_0 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_1 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_2 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_3 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_4 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_5 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_6 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_7 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_8 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_9 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_10 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_11 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_12 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_13 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_14 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusp_15 xp voutp cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_0 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_1 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_2 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_3 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_4 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_5 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_6 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_7 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_8 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_9 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_10 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_11 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_12 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_13 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_14 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xusn_15 xn voutn cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_0 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_1 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_2 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_3 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_4 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_5 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_6 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_7 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_8 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_9 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_10 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_11 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_12 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_13 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuip_14 xp vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_0 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_1 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_2 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_3 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_4 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_5 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_6 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_7 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_8 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_9 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_10 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_11 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_12 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_13 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
-xuin_14 xn vocm cap_cmim w=1.213u l=1.213u mm_ok=1
+xcsp xp bs cap_cmim w=34.588u l=34.588u mm_ok=1
+xcsn xn bs cap_cmim w=34.588u l=34.588u mm_ok=1
+xcfp xp voutp cap_cmim w=33.901u l=33.901u mm_ok=1
+xcfn xn voutn cap_cmim w=33.901u l=33.901u mm_ok=1
+xusp_0 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_1 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_2 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_3 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_4 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_5 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_6 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_7 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_8 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_9 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_10 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_11 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_12 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_13 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_14 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusp_15 xp voutp cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_0 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_1 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_2 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_3 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_4 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_5 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_6 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_7 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_8 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_9 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_10 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_11 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_12 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_13 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_14 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xusn_15 xn voutn cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_0 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_1 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_2 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_3 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_4 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_5 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_6 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_7 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_8 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_9 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_10 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_11 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_12 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_13 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuip_14 xp vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_0 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_1 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_2 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_3 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_4 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_5 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_6 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_7 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_8 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_9 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_10 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_11 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_12 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_13 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
+xuin_14 xn vocm cap_cmim w=1.623u l=1.623u mm_ok=1
 
 * sar dac stand-in, 2 pF a side
 xclp voutp vss cap_cmim w=36.5u l=36.5u mm_ok=1

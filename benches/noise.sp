@@ -21,9 +21,9 @@ rfbn voutn xn 10g noisy=0
 * vq = a*x - (csample*bs + cfeedback*bf + ctrim*u)/csignal, differential, with
 * a = ctot/csignal measured in the deck; caps in fF from the sampler and trim
 * array netlists at code 16
-.param csample = {1.5*28.23*28.23 + 0.04*2*(28.23 + 28.23)}
-.param cfeedback = {1.5*27.735*27.735 + 0.04*2*(27.735 + 27.735)}
-.param ctrim = {16*(1.5*1.213*1.213 + 0.04*2*(1.213 + 1.213))}
+.param csample = {1.5*34.588*34.588 + 0.04*2*(34.588 + 34.588)}
+.param cfeedback = {1.5*33.901*33.901 + 0.04*2*(33.901 + 33.901)}
+.param ctrim = {16*(1.5*1.623*1.623 + 0.04*2*(1.623 + 1.623))}
 .param csignal = {csample + cfeedback + ctrim}
 esx qx 0 xp xn 1
 esb qb qx xsamp.bsp xsamp.bsn {-csample/csignal}

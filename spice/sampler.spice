@@ -28,13 +28,10 @@ xpx mid phi_b vddd vddd sg13_lv_pmos w=1u l=0.13u $ parks the cascode node at vd
 .subckt sampler vinp vinn xp xn outp outn bfp bfn vcm_x phi1e phi1d phi1d_b phi2 phi2_b vdda vss vddd
 
 * sampling and feedback caps
-xcsp xp bsp cap_cmim w=28.23u l=28.23u mm_ok=1
-xcsn xn bsn cap_cmim w=28.23u l=28.23u mm_ok=1
-* cs 1.2 pF
-xcfp xp bfp cap_cmim w=27.735u l=27.735u mm_ok=1
-xcfn xn bfn cap_cmim w=27.735u l=27.735u mm_ok=1
-* cf main = cs - 17.3 cu = 1.158 pF, so code 16 gives 2.000 in closed loop at tt
-* with the gain-boosted ota, from the gains that the trim bench reads at codes 8 and 24
+xcsp xp bsp cap_cmim w=34.588u l=34.588u mm_ok=1 $ 1.8 pF for 106 uVrms at 85 C, where 1.2 pF gave 117.8; settles 2 ns later at ss_hot
+xcsn xn bsn cap_cmim w=34.588u l=34.588u mm_ok=1 $ as xcsp
+xcfp xp bfp cap_cmim w=33.901u l=33.901u mm_ok=1 $ 1.729 pF = cs - 16.8 cu, so code 16 gives 2.000 at tt after the 0.09% loss of the loop gain
+xcfn xn bfn cap_cmim w=33.901u l=33.901u mm_ok=1 $ as xcfp
 
 * input tgs, phi1d
 xisnp vinp phi1d bsp vss sg13_lv_nmos w=16u l=0.3u ng=2 $ 0.9 kohm at ss_cold near vdd/2, where 0.3 um gives the least ron*c

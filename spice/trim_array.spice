@@ -1,8 +1,8 @@
 * 5-bit binary trim of cf, unit caps on the cf top plates
 .subckt trim_unit xp xn up un
-xcp xp up cap_cmim w=1.213u l=1.213u mm_ok=1
-xcn xn un cap_cmim w=1.213u l=1.213u mm_ok=1
-* cu 2.4 fF, 0.1% of gain a code; just above the 1.14 um minimum width
+xcp xp up cap_cmim w=1.623u l=1.623u mm_ok=1
+xcn xn un cap_cmim w=1.623u l=1.623u mm_ok=1
+* cu 4.21 fF, cs/427.5, so codes 0 and 31 give 2.039 and 1.966 at tt
 .ends trim_unit
 
 .subckt trim_switch up un bfp bfn vocm bit vddd vss

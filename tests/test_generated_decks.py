@@ -32,9 +32,9 @@ def test_generator_refuses_a_missing_folder(tmp_path):
 
 def test_network_of_the_committed_netlists():
     network = decks.network()
-    assert (network["sample"].w, network["sample"].l) == (28.23, 28.23)
-    assert (network["feedback"].w, network["feedback"].l) == (27.735, 27.735)
-    assert (network["unit"].w, network["unit"].l) == (1.213, 1.213)
+    assert (network["sample"].w, network["sample"].l) == (34.588, 34.588)
+    assert (network["feedback"].w, network["feedback"].l) == (33.901, 33.901)
+    assert (network["unit"].w, network["unit"].l) == (1.623, 1.623)
     assert (network["selected"], network["idle"]) == (16, 15)
     assert network["selected_nets"] == ("u4p", "u4n")
 
@@ -89,6 +89,6 @@ def test_missing_subcircuit_fails(tmp_path, monkeypatch):
 def test_resized_feedback_capacitor_reaches_the_noise_deck(tmp_path, monkeypatch):
     copied_netlists(tmp_path, monkeypatch, lambda text: text)
     sampler = tmp_path / "sampler.spice"
-    sampler.write_text(sampler.read_text().replace("xcfp xp bfp cap_cmim w=27.735u l=27.735u",
-                                                   "xcfp xp bfp cap_cmim w=27.5u l=27.735u"))
-    assert decks.network()["feedback"].expression() == "1.5*27.5*27.735 + 0.04*2*(27.5 + 27.735)"
+    sampler.write_text(sampler.read_text().replace("xcfp xp bfp cap_cmim w=33.901u l=33.901u",
+                                                   "xcfp xp bfp cap_cmim w=33.5u l=33.901u"))
+    assert decks.network()["feedback"].expression() == "1.5*33.5*33.901 + 0.04*2*(33.5 + 33.901)"
