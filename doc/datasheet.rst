@@ -86,7 +86,7 @@ Operating range
    * - output read instant
      - 45 ns after the rising edge of phi2
    * - trim range
-     - codes 0 to 31, about 0.1% of gain a code, about 1.5% each way of code 16
+     - codes 0 to 31, 0.13% of gain a code at most, about 1.9% up and 1.7% down from code 16
 
 The sign-off corners are tt (1.2 V, 27 C), ss at 1.08 V at -40 C and 85 C with
 the worst-case passives, and ff at 1.32 V and 85 C with the best-case
@@ -142,6 +142,14 @@ code that gives a gain of 2, and then checks that code with two fresh reads.
 It waits for held to fall and rise again between levels, and it writes no code
 when a reading is missing, garbled or saturated, or when the code falls
 outside 0 to 31.
+
+Code 16 gives a gain of 2.000 at tt, code 0 about 1.9% more and code 31
+about 1.7% less at every corner (trim span bench). Every code adds to Cf and
+the gain goes as 1/Cf, so the step between codes shrinks with the code, and
+the step from code 0 to 1, about 0.13% of the gain, is the largest. The
+step from code 15 to 16, where every bit changes, is 0.12% from 1 + Cs/Cf at
+the drawn sizes, so mismatch would have to add some 8% of a unit at that
+carry to make it the larger one.
 
 .. figure:: trim_transfer.png
 

@@ -327,3 +327,115 @@ take at the slow corners. A row with no value at two corners is not a miss
 to sign-off, so the fault stays as a listed miss, and a slipped decimal point
 in the trim unit capacitor, which moves the model's unit ratio and drops the
 gain to about 1.25, fails function_typical with 16.5% of full scale at tt.
+
+Noise margin against settling
+-----------------------------
+
+The project holds the noise at 110 uVrms at tt (27 and 85 C), the settling
+at 36 ns at every corner and the power at 1.3 mW at tt, each below its limit
+in the specification. With Cs at 1.2 pF the noise bench at tt gave 107.4 and
+117.8 uVrms at 27 and 85 C. At 85 C the sampling phase gave 75.1 uV and the
+amplification phase 181.6 uV at the output, 90.8 uV at the input (signoff
+sim of the noise bench at tt, 85 C, extracted core). The sampled share is
+the kT/C of Cs, Cf and the selected units, raised by about 7% through the
+parasitic capacitance of the summing nodes. The amplification share is the
+OTA's noise over the closed-loop bandwidth, about kT/(beta CLtot) times the
+noise factor, so it does not fall with the OTA's current. The currents of
+the sinks and sources were lowered before (Noise above the limit), and the
+fold nodes have no headroom left for a lower gm/ID there, so the capacitors
+were scaled instead.
+
+Cs, Cf main and the trim unit were scaled together by 1.5, so the gain at
+each code keeps its value. The sampled share falls as the square root of
+the capacitance, a little faster because the summing-node parasitics count
+for less, and the amplification share falls by the rise of CLtot and beta.
+Slewing and the time constant grow with CLtot. Power does not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitors
+     - noise at 27 C, uVrms
+     - noise at 85 C, uVrms
+     - settling at ss_hot, ns
+     - power at tt, mW
+   * - Cs 1.2 pF, Cf main 1.158 pF, Cu 2.40 fF
+     - 107.4
+     - 117.8
+     - 31.2
+     - 1.156
+   * - Cs 1.8 pF, Cf main 1.729 pF, Cu 4.21 fF
+     - 96.5
+     - 105.8
+     - 33.2
+     - 1.156
+
+The first line is from the whole CI run of commit 5535790 (noise and power)
+and a signoff sim run of the settle bench at ss_hot. The second line is from
+signoff sim runs of the noise bench at tt at both temperatures, of the settle
+bench at each corner (28.0, 28.2, 33.2 and 26.9 ns at tt, ss_cold, ss_hot and
+ff_hot) and of the power bench at tt, each with the extracted core. At 85 C
+the sampling phase then gave 59.7 uV and the amplification phase 174.6 uV at
+the output.
+
+The other rows were rerun with the larger capacitors in signoff sim runs
+with the extracted core. The loop bench gave 83.7, 84.1 and 82.5 deg at tt,
+ss_hot and ff_hot. The sine bench gave 0.0037, 0.0043 and 0.015% FS at tt,
+ss_cold and ss_hot. The offset bench gave a sigma of 3.46 mV over 30 samples
+at tt. The trim bench chose code 16 for every sample at tt, ss_cold and
+ss_hot, with gain errors of 0.016%, 0.022% and 0.032% at most. The model
+bench at tt gave an agreement of 0.0042% FS and an SNDR of 62.5 dB, the hold
+bench at ff_hot a droop of 0.0035 mV, and the startup bench at ss_cold
+3.40 us. The boostloop bench at ss_hot gave 71.0 deg, the cmloop bench at tt
+89.9 deg, and the core_loop bench of the OTA core alone at tt 84.2 deg.
+
+The larger capacitors cost the stretch row at 20 MS/s. The settle20 bench at
+tt ended the amplification phase 1.63 mV from the final value, against
+0.89 mV with the smaller capacitors.
+
+Trim span short at code 31
+--------------------------
+
+With Cu at Cs/500 the 31 units spanned 3.1% of the gain, and code 16 sat
+0.14% above the middle of the range. 1 + Cs/Cf at the drawn sizes, with the
+0.09% gain loss of the loop at tt, gives 2.0342 at code 0 and 1.9717 at code
+31, so code 31 reached only 1.43% below 2. Because the gain goes as 1/Cf, the
+codes above 16 move the gain less than those below it.
+
+Cf main and Cu were set together with Cs (Noise margin against settling).
+Cu is now Cs/427.5 and Cf main is Cs - 16.8 Cu, so code 16 still gives 2.000
+at tt and code 31 is 1.7% below 2. The trim span bench reads the held gain at
+codes 0, 1, 16 and 31 from two levels each in one transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 0 above 2, %
+     - code 31 below 2, %
+     - step from code 0 to 1, %
+     - gain at code 16
+   * - tt
+     - 1.953
+     - 1.692
+     - 0.127
+     - 2.0001
+   * - ss_cold
+     - 1.949
+     - 1.676
+     - 0.126
+     - 2.0003
+   * - ss_hot
+     - 1.909
+     - 1.710
+     - 0.126
+     - 1.9995
+   * - ff_hot
+     - 1.934
+     - 1.731
+     - 0.127
+     - 1.9995
+
+Each line is from a signoff sim run of the trim span bench at that corner,
+nominal devices, extracted core. The run takes about 130 CPU seconds a corner
+for 9.2 us of simulated time, of which the reads at code 1 take 2 us.

@@ -9,8 +9,9 @@ the amplification phase Cf is flipped across the OTA while the Cs bottom
 plates are shorted. The OTA settles each 0.8 V step first by slewing and then
 linearly, and it is sized for that split. A switched-capacitor loop sets the
 output common mode, a cascode bias copies the 20 uA bench current, a 5-bit
-binary array on Cf trims the gain by about 1.5% each way, and a hold mode,
-written in SystemVerilog, freezes the stage for a production tester's read.
+binary array on Cf trims the gain by about 1.9% up and 1.7% down, and a
+hold mode, written in SystemVerilog, freezes the stage for a production
+tester's read.
 
 ## Block diagram
 
@@ -46,6 +47,7 @@ written in SystemVerilog, freezes the stage for a production tester's read.
 | hold logic in the stock OpenROAD flow | flow/hold_ctrl/, run by benches/hold_flow.sh |
 | trim procedure | python/scstage/trim.py |
 | measurements of the benches | python/scstage/measure.py |
+| span and largest step of the trim | python/scstage/span.py, run by benches/trim_span.py |
 | model parameters from transistor records | python/scstage/model_fit.py |
 | datasheet plots and tables | doc/make_plots.py |
 
