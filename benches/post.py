@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures from the wrdata file that a deck leaves in $SIGNOFF_DIR.
 
-Usage: python3 benches/post.py sine|settle|loop|cmloop|boostloop|hold
+Usage: python3 benches/post.py sine|settle|loop|cmloop|boostloop|hold|sdr
 """
 
 import os
@@ -16,6 +16,7 @@ from scstage.runs import BenchError, supply  # noqa: E402
 from scstage.wrdata import DataError, column, read_wrdata  # noqa: E402
 
 MIN_SINE_SAMPLES = 16
+MIN_SOURCE_SDR_DB = 90
 
 
 def post_sine(folder):
@@ -36,17 +37,18 @@ def post_sine(folder):
     return lines
 
 
-def read_final(path):
-    """The final value and t0 that the settle deck writes beside its record."""
+def read_values(path, names):
+    """The numbers that a deck writes beside its record, one 'name = number' line each."""
     if not path.is_file():
         raise DataError(f"{path}: no such file")
     found = {}
+    pattern = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
-        match = re.fullmatch(r"\s*(final|t0)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise DataError(f"{path}:{number}: not a 'final = volts' or 't0 = seconds' line: {line.strip()!r}")
+        match = pattern.fullmatch(line)
+        if not match or match.group(1) not in names:
+            raise DataError(f"{path}:{number}: not a line for one of {', '.join(names)}: {line.strip()!r}")
         name, text = match.groups()
         if name in found:
             raise DataError(f"{path}:{number}: {name} given twice")
@@ -54,10 +56,51 @@ def read_final(path):
             found[name] = float(text)
         except ValueError:
             raise DataError(f"{path}:{number}: {name} is not a number: {text!r}") from None
-    for name in ("final", "t0"):
+    for name in names:
         if name not in found:
             raise DataError(f"{path}: no {name} line")
+    return found
+
+
+def read_final(path):
+    """The final value and t0 that the settle deck writes beside its record."""
+    found = read_values(path, ("final", "t0"))
     return found["final"], found["t0"]
+
+
+def whole_number(value, name, path):
+    if not (value == int(value) and value > 0):
+        raise DataError(f"{path}: {name} is {value:g}, not a positive whole number")
+    return int(value)
+
+
+def post_sdr(folder):
+    setup_path, path = folder / "sdr.setup", folder / "sdr.dat"
+    setup = read_values(setup_path, ("cycles", "samples", "skip", "frequency"))
+    cycles, samples, skip = (whole_number(setup[name], name, setup_path) for name in ("cycles", "samples", "skip"))
+    frequency = setup["frequency"]
+
+    data = read_wrdata(path)
+    time = column(data, "time", path)
+    sample_times, read_times = measure.sample_instants(time, column(data, "phi1", path),
+                                                       column(data, "phi2", path), skip=skip)
+    if sample_times.size < samples:
+        raise measure.MeasurementError(f"{path}: {sample_times.size} samples after the first {skip}, "
+                                       f"fewer than {samples}")
+    sample_times, read_times = sample_times[:samples], read_times[:samples]
+
+    # the source must be the sine that the setup names
+    source = measure.sine_fit(sample_times, measure.interpolate(time, column(data, "vin_d", path), sample_times),
+                              frequency, min_samples=samples)
+    if source.cycles != cycles or source.sdr_db < MIN_SOURCE_SDR_DB:
+        raise measure.MeasurementError(
+            f"{path}: the source gives {source.cycles} cycles at {source.sdr_db:.4g} dB, "
+            f"not the clean sine of {cycles} cycles that {setup_path.name} names")
+
+    output = measure.sine_fit(read_times, measure.interpolate(time, column(data, "vout_d", path), read_times),
+                              frequency, min_samples=samples)
+    return [f"sdr_db = {output.sdr_db:.6g}", f"fin_mhz = {frequency / 1e6:.6g}",
+            f"amplitude_v = {output.amplitude:.6g}", f"residual_uv = {output.residual_rms * 1e6:.6g}"]
 
 
 def post_settle(folder):
@@ -112,7 +155,8 @@ def post_hold(folder):
 
 
 KINDS = {"sine": post_sine, "settle": post_settle, "loop": post_loop, "cmloop": post_cmloop,
-         "boostloop": post_boostloop, "hold": post_hold}
+         "boostloop": post_boostloop, "hold": post_hold,
+         "sdr": post_sdr}
 
 
 def main(arguments):

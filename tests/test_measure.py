@@ -435,3 +435,109 @@ def test_garbled_drift_record_fails():
     vout[500] = np.nan
     with pytest.raises(MeasurementError, match="NaN"):
         measure.drift(time, vout, 0.2e-6, 0.8e-6)
+
+
+# sine fit
+
+SDR_CYCLES = 31
+SDR_SAMPLES = 64
+SDR_FREQUENCY = SDR_CYCLES / (SDR_SAMPLES * PERIOD)
+SDR_AMPLITUDE = 0.4 * 10 ** (-1 / 20)
+
+
+def coherent_reads(samples=SDR_SAMPLES, frequency=SDR_FREQUENCY, phase=0.7, offset=5e-3, harmonics=()):
+    read_times = 95.75e-9 + PERIOD * (16 + np.arange(samples))
+    angle = 2 * np.pi * frequency * read_times + phase
+    values = SDR_AMPLITUDE * np.cos(angle) + offset
+    for order, size in harmonics:
+        values += size * np.cos(order * angle + 0.3 * order)
+    return read_times, values
+
+
+def test_sine_fit_of_a_clean_sine_finds_its_amplitude_and_offset():
+    read_times, values = coherent_reads()
+    fit = measure.sine_fit(read_times, values, SDR_FREQUENCY)
+    assert fit.amplitude == pytest.approx(SDR_AMPLITUDE, rel=1e-9)
+    assert fit.offset == pytest.approx(5e-3, abs=1e-12)
+    assert fit.cycles == SDR_CYCLES
+    assert fit.sdr_db > 200
+
+
+@pytest.mark.parametrize("order", [2, 3, 5])
+def test_sdr_of_one_harmonic_is_its_ratio_to_the_fundamental(order):
+    read_times, values = coherent_reads(harmonics=[(order, SDR_AMPLITUDE * 10 ** (-70 / 20))])
+    fit = measure.sine_fit(read_times, values, SDR_FREQUENCY)
+    assert fit.sdr_db == pytest.approx(70.0, abs=0.01)
+    assert fit.amplitude == pytest.approx(SDR_AMPLITUDE, rel=1e-9)
+
+
+def test_sdr_counts_the_power_of_every_harmonic():
+    size = SDR_AMPLITUDE * 10 ** (-70 / 20)
+    read_times, values = coherent_reads(harmonics=[(2, size), (3, size)])
+    assert measure.sine_fit(read_times, values, SDR_FREQUENCY).sdr_db == pytest.approx(70.0 - 3.0103, abs=0.01)
+
+
+def test_sdr_at_a_low_input_frequency():
+    frequency = 3 / (SDR_SAMPLES * PERIOD)
+    read_times, values = coherent_reads(frequency=frequency, harmonics=[(3, SDR_AMPLITUDE * 10 ** (-60 / 20))])
+    fit = measure.sine_fit(read_times, values, frequency)
+    assert fit.cycles == 3
+    assert fit.sdr_db == pytest.approx(60.0, abs=0.01)
+
+
+def test_sdr_of_a_longer_record():
+    frequency = SDR_CYCLES / (128 * PERIOD)
+    read_times, values = coherent_reads(samples=128, frequency=frequency,
+                                        harmonics=[(3, SDR_AMPLITUDE * 10 ** (-70 / 20))])
+    fit = measure.sine_fit(read_times, values, frequency)
+    assert fit.samples == 128
+    assert fit.sdr_db == pytest.approx(70.0, abs=0.01)
+
+
+def test_sine_fit_with_too_few_samples_fails():
+    read_times, values = coherent_reads(samples=32)
+    with pytest.raises(MeasurementError, match="fewer than 64"):
+        measure.sine_fit(read_times, values, SDR_CYCLES / (32 * PERIOD))
+
+
+@pytest.mark.parametrize("cycles, message", [(30.5, "not a whole number"), (30, "share a factor"),
+                                             (33, "below half")])
+def test_non_coherent_record_fails(cycles, message):
+    frequency = cycles / (SDR_SAMPLES * PERIOD)
+    read_times, values = coherent_reads(frequency=frequency)
+    with pytest.raises(MeasurementError, match=message):
+        measure.sine_fit(read_times, values, frequency)
+
+
+def test_uneven_reads_fail():
+    read_times, values = coherent_reads()
+    read_times[40] += 1e-9
+    with pytest.raises(MeasurementError, match="evenly spaced"):
+        measure.sine_fit(read_times, values, SDR_FREQUENCY)
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_sine_fit_of_a_garbled_read_fails(bad):
+    read_times, values = coherent_reads()
+    values[20] = bad
+    with pytest.raises(MeasurementError, match="NaN or infinity"):
+        measure.sine_fit(read_times, values, SDR_FREQUENCY)
+
+
+def test_sine_fit_with_fewer_values_than_reads_fails():
+    read_times, values = coherent_reads()
+    with pytest.raises(MeasurementError, match="read instants against"):
+        measure.sine_fit(read_times, values[:-1], SDR_FREQUENCY)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -SDR_FREQUENCY, np.nan])
+def test_sine_fit_without_a_frequency_fails(frequency):
+    read_times, values = coherent_reads()
+    with pytest.raises(MeasurementError):
+        measure.sine_fit(read_times, values, frequency)
+
+
+def test_flat_record_fails():
+    read_times, _ = coherent_reads()
+    with pytest.raises(MeasurementError, match="no sine"):
+        measure.sine_fit(read_times, np.full(SDR_SAMPLES, 0.1), SDR_FREQUENCY)

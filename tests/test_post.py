@@ -2,11 +2,12 @@ import importlib.util
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from scstage import measure
 from scstage.wrdata import DataError
-from test_measure import FREQUENCY_SWEEP, probe_runs, two_pole
+from test_measure import FREQUENCY_SWEEP, clock, probe_runs, two_pole
 
 spec = importlib.util.spec_from_file_location("post", Path(__file__).resolve().parent.parent / "benches" / "post.py")
 post = importlib.util.module_from_spec(spec)
@@ -85,3 +86,97 @@ def test_boostloop_with_a_garbled_record_fails(tmp_path):
     (tmp_path / "loop_n.dat").write_text("\n".join(text) + "\n")
     with pytest.raises(DataError):
         post.post_boostloop(tmp_path)
+
+
+# sdr
+
+SDR_PERIOD = 100e-9
+SDR_AMPLITUDE = 0.1783
+
+
+def write_sdr_record(folder, cycles=31, periods=82, cubic=0.0, frequency=None, setup=None):
+    """A stage that holds twice its sampled input plus a cubic term from each phi2 edge."""
+    frequency = cycles / (64 * SDR_PERIOD) if frequency is None else frequency
+    time = np.arange(0, periods * SDR_PERIOD, 0.25e-9)
+    vin = SDR_AMPLITUDE * np.sin(2 * np.pi * frequency * time)
+    phi1, phi2 = clock(time, 0.0), clock(time, 50e-9)
+    falls = 48.25e-9 + SDR_PERIOD * np.arange(periods)
+    ideal = 2 * SDR_AMPLITUDE * np.sin(2 * np.pi * frequency * falls)
+    held = ideal + cubic * ideal ** 3
+    vout = np.zeros_like(time)
+    for fall, value in zip(falls, held):
+        vout[time >= fall + 2e-9] = value
+    rows = ["time vin_d vout_d phi1 phi2"]
+    rows += [" ".join(f"{value:.12e}" for value in row) for row in zip(time, vin, vout, phi1, phi2)]
+    (folder / "sdr.dat").write_text("\n".join(rows) + "\n")
+    if setup is None:
+        setup = f"cycles = {cycles}\nsamples = 64\nskip = 16\nfrequency = {frequency:.9g}\n"
+    (folder / "sdr.setup").write_text(setup)
+
+
+def figures(lines):
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+@pytest.mark.parametrize("cycles, cubic, fin_mhz", [(31, 0.01, 4.84375), (3, 0.03, 0.46875)])
+def test_sdr_of_a_cubic_stage(tmp_path, cycles, cubic, fin_mhz):
+    write_sdr_record(tmp_path, cycles=cycles, cubic=cubic)
+    amplitude = 2 * SDR_AMPLITUDE
+    third = cubic * amplitude ** 3 / 4
+    found = figures(post.post_sdr(tmp_path))
+    assert found["sdr_db"] == pytest.approx(20 * np.log10((amplitude + 3 * third) / third), abs=0.01)
+    assert found["fin_mhz"] == pytest.approx(fin_mhz, abs=1e-6)
+    assert found["amplitude_v"] == pytest.approx(amplitude + 3 * third, rel=1e-6)
+
+
+def test_sdr_without_its_setup_fails(tmp_path):
+    write_sdr_record(tmp_path)
+    (tmp_path / "sdr.setup").unlink()
+    with pytest.raises(DataError, match="no such file"):
+        post.post_sdr(tmp_path)
+
+
+@pytest.mark.parametrize("setup, message", [
+    ("cycles = 31\nsamples = 64\nskip = 16\n", "no frequency"),
+    ("cycles = 31\nsamples = 64\nskip = 16\nfrequency = fast\n", "not a number"),
+    ("cycles = 31.5\nsamples = 64\nskip = 16\nfrequency = 4.84375e6\n", "not a positive whole number"),
+    ("cycles = 31\nsamples = 64\nskip = 16\nfrequency = 4.84375e6\ncycles = 3\n", "given twice"),
+    ("cycles = 31\nsamples = 64\nskip = 16\nfrequency = 4.84375e6\nphase = 0\n", "not a line"),
+])
+def test_sdr_with_a_garbled_setup_fails(tmp_path, setup, message):
+    write_sdr_record(tmp_path, setup=setup)
+    with pytest.raises(DataError, match=message):
+        post.post_sdr(tmp_path)
+
+
+def test_sdr_of_a_short_record_fails(tmp_path):
+    write_sdr_record(tmp_path, periods=60)
+    with pytest.raises(measure.MeasurementError, match="fewer than 64"):
+        post.post_sdr(tmp_path)
+
+
+def test_sdr_with_a_source_other_than_the_setup_fails(tmp_path):
+    write_sdr_record(tmp_path, cycles=29, setup="cycles = 31\nsamples = 64\nskip = 16\nfrequency = 4.84375e6\n")
+    with pytest.raises(measure.MeasurementError):
+        post.post_sdr(tmp_path)
+
+
+def test_sdr_of_a_non_coherent_setup_fails(tmp_path):
+    write_sdr_record(tmp_path, setup="cycles = 30\nsamples = 64\nskip = 16\nfrequency = 4.6875e6\n")
+    with pytest.raises(measure.MeasurementError, match="share a factor"):
+        post.post_sdr(tmp_path)
+
+
+def test_sdr_of_a_garbled_record_fails(tmp_path):
+    write_sdr_record(tmp_path)
+    lines = (tmp_path / "sdr.dat").read_text().splitlines()
+    lines[5000] = lines[5000].replace(lines[5000].split()[2], "nan", 1)
+    (tmp_path / "sdr.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(DataError):
+        post.post_sdr(tmp_path)
+
+
+def test_sdr_with_a_setup_that_names_other_cycles_fails(tmp_path):
+    write_sdr_record(tmp_path, setup="cycles = 29\nsamples = 64\nskip = 16\nfrequency = 4.84375e6\n")
+    with pytest.raises(measure.MeasurementError, match="not the clean sine of 29 cycles"):
+        post.post_sdr(tmp_path)

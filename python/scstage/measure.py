@@ -18,6 +18,9 @@ MIN_STEP = 0.8
 EDGE_TOLERANCE = 1e-9
 DROOP_WINDOW = 10e-6
 DROOP_OFFSET = 0.1e-6
+MIN_SDR_SAMPLES = 64
+SPACING_TOLERANCE = 1e-3
+CYCLE_TOLERANCE = 1e-3
 
 
 class MeasurementError(Exception):
@@ -48,6 +51,17 @@ class LoopResult:
     pm_deg: float
     ugf_hz: float
     dc_gain_db: float
+
+
+@dataclass(frozen=True)
+class SineFit:
+    sdr_db: float
+    amplitude: float
+    phase: float
+    offset: float
+    residual_rms: float
+    cycles: int
+    samples: int
 
 
 @dataclass(frozen=True)
@@ -426,4 +440,59 @@ def droop(time, vout_d, held, threshold, window=DROOP_WINDOW, offset=DROOP_OFFSE
         droop=float(np.abs(values - reference).max()),
         hold_start=start,
         reference_time=reference_time,
+    )
+
+
+def sine_fit(read_times, values, frequency, min_samples=MIN_SDR_SAMPLES):
+    """Signal-to-distortion ratio of a coherently sampled sine, from a least-squares fit.
+
+    The reads must be evenly spaced and hold a whole odd number of cycles of
+    frequency that shares no factor with their count and lies below half
+    the read rate, so that no harmonic folds onto the fundamental. Amplitude,
+    phase and offset are fitted at the known frequency, and the ratio is that
+    of the fitted sine's rms to the rms of what is left.
+    """
+    read_times = np.asarray(read_times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if read_times.ndim != 1 or values.shape != read_times.shape:
+        raise MeasurementError(f"{read_times.size} read instants against {values.size} values")
+    if not (np.isfinite(read_times).all() and np.isfinite(values).all()):
+        raise MeasurementError("the reads contain NaN or infinity")
+    samples = read_times.size
+    if samples < min_samples:
+        raise MeasurementError(f"{samples} reads, fewer than {min_samples}")
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise MeasurementError(f"the input frequency {frequency!r} is not a positive number")
+
+    spacing = np.diff(read_times)
+    interval = float(spacing.mean())
+    if interval <= 0 or np.abs(spacing - interval).max() > SPACING_TOLERANCE * interval:
+        raise MeasurementError("the reads are not evenly spaced")
+    exact = frequency * interval * samples
+    cycles = int(round(exact))
+    if abs(exact - cycles) > CYCLE_TOLERANCE:
+        raise MeasurementError(f"the record holds {exact:.6g} cycles of the input, not a whole number")
+    if not 0 < cycles < samples / 2:
+        raise MeasurementError(f"{cycles} cycles in {samples} reads is not below half the read rate")
+    if np.gcd(cycles, samples) != 1:
+        raise MeasurementError(f"{cycles} cycles and {samples} reads share a factor, so the record repeats")
+
+    angle = 2 * np.pi * cycles * np.arange(samples) / samples
+    basis = np.column_stack((np.cos(angle), np.sin(angle), np.ones(samples)))
+    (cosine, sine, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ np.array([cosine, sine, offset])
+    amplitude = float(np.hypot(cosine, sine))
+    residual_rms = float(np.sqrt(np.mean(residual ** 2)))
+    if amplitude <= 1e-9 * np.abs(values).max():
+        raise MeasurementError("the reads hold no sine at the input frequency")
+    if residual_rms == 0:
+        raise MeasurementError("the reads are an exact sine, so they are not a simulated output")
+    return SineFit(
+        sdr_db=float(20 * np.log10(amplitude / np.sqrt(2) / residual_rms)),
+        amplitude=amplitude,
+        phase=float(np.arctan2(-sine, cosine)),
+        offset=float(offset),
+        residual_rms=residual_rms,
+        cycles=cycles,
+        samples=samples,
     )
