@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 CONFIG := signoff/sc_gain_stage.toml
 CORE_CONFIG := signoff/ota_core.toml
 
-.PHONY: all logic layout extract sim crossings test pytest signoff clean
+.PHONY: all logic layout extract sim crossings sdr_sweep test pytest signoff clean
 
 all: logic
 
@@ -41,6 +41,11 @@ sim: logic extract
 # each block's shortest bench at the crossings of the ranges, outside ci
 crossings: logic extract
 	signoff sim sweeps/crossings.toml settle loop cmloop boostloop core_loop startup --out build/sweeps/crossings
+
+# sdr against input frequency at tt and ss_cold, outside ci. The plot is made
+# even when a point failed, and the target then fails
+sdr_sweep: logic extract
+	$(PYTHON) sweeps/sdr_sweep.py; status=$$?; $(PYTHON) doc/make_plots.py --sdr && exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -2,9 +2,11 @@
 """Datasheet plots and the performance table, from the records of one whole sign-off run.
 
     python3 doc/make_plots.py BUILD_SIGNOFF RUN_NAME
+    python3 doc/make_plots.py --sdr
 
 BUILD_SIGNOFF is the build/signoff folder of the run, RUN_NAME names that run
-in the outputs. Every file written says that this script generated it.
+in the outputs. --sdr plots the SDR sweep from sweeps/sdr_frequency.csv, whose
+run it names. Every file written says that this script generated it.
 """
 
 import csv
@@ -28,6 +30,8 @@ from scstage.wrdata import column, read_wrdata  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 DOC = ROOT / "doc"
+SDR_SWEEP = ROOT / "sweeps" / "sdr_frequency.csv"
+SDR_LIMIT_DB = 66
 SIZE = (6.4, 4.6)
 DPI = 90
 
@@ -177,6 +181,38 @@ def model_plot(spec, run, path):
     plt.close(figure)
 
 
+def sdr_frequency_plot(source, path, name):
+    if not source.is_file():
+        raise RecordError(f"{source} is missing")
+    lines = source.read_text().splitlines()
+    runs = [line.removeprefix("# run: ") for line in lines if line.startswith("# run: ")]
+    if len(runs) != 1:
+        raise RecordError(f"{source} names {len(runs)} runs, not one")
+    points = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    if not points:
+        raise RecordError(f"{source} holds no points")
+
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in dict.fromkeys(point["corner"] for point in points):
+        chosen = [point for point in points if point["corner"] == corner]
+        good = sorted((float(point["fin_mhz"]), float(point["sdr_db"])) for point in chosen
+                      if point["status"] == "ok")
+        failed = len(chosen) - len(good)
+        label = corner + (f", {failed} points gave no figure" if failed else "")
+        axis.plot([frequency for frequency, _ in good], [sdr for _, sdr in good], marker="o", markersize=4,
+                  color=COLOURS.get(corner), label=label)
+    axis.axhline(SDR_LIMIT_DB, color="grey", linestyle="--", label=f"{SDR_LIMIT_DB} dB, 0.05%")
+    axis.set_xlabel("input frequency (MHz), 10 MS/s")
+    axis.set_ylabel("SDR (dB)")
+    axis.set_xlim(0, 5)
+    axis.legend(fontsize=8)
+    axis.set_title("SDR of a -1 dBFS coherent sine, 64 samples, sdr bench", fontsize=10)
+    figure.text(0.5, 0.01, f"Run: {runs[0]}", ha="center", fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path, dpi=DPI, metadata=note(f"{name}, {runs[0]}"))
+    plt.close(figure)
+
+
 def rows(configuration):
     limits = tomllib.loads((ROOT / configuration).read_text())
     return {row["name"]: row for row in limits.get("spec", [])}
@@ -251,8 +287,15 @@ def model_table(spec, run, path):
 
 
 def main():
+    if sys.argv[1:] == ["--sdr"]:
+        try:
+            sdr_frequency_plot(SDR_SWEEP, DOC / "sdr_frequency.png", "sweeps/sdr_frequency.csv")
+        except (RecordError, OSError, KeyError, ValueError) as problem:
+            print(f"make_plots: {problem}", file=sys.stderr)
+            return 1
+        return 0
     if len(sys.argv) != 3:
-        print("usage: make_plots.py BUILD_SIGNOFF RUN_NAME", file=sys.stderr)
+        print("usage: make_plots.py BUILD_SIGNOFF RUN_NAME | --sdr", file=sys.stderr)
         return 2
     build, run = Path(sys.argv[1]), sys.argv[2]
     spec = build / "sc_gain_stage" / "spec"

@@ -24,6 +24,7 @@ CYCLES = (1, 7, 15, 21, 25, 29, 31)
 SAMPLES = 64
 PERIOD = 100e-9
 JOBS = 2
+DRIFT_LIMIT_UV = 20
 FIELDS = ("corner", "cycles", "fin_mhz", "sdr_db", "amplitude_v", "drift_uv", "status")
 
 
@@ -51,12 +52,16 @@ def figure(text, name, source):
 
 
 def point(out, corner, cycles):
-    """The figures of one run, read from the run's log."""
-    log = out / "spec" / "sdr" / f"{corner}_cycles_{float(cycles):.1f}" / "run.log"
-    if not log.is_file():
-        raise SweepError(f"{log} is missing")
-    text = log.read_text(errors="replace")
-    return {name: figure(text, name, log) for name in ("sdr_db", "fin_mhz", "amplitude_v", "drift_uv")}
+    """The figures of one run: the drift from the deck's log, the rest from the post script's."""
+    folder = out / "spec" / "sdr" / f"{corner}_cycles_{float(cycles):.1f}"
+    found = {}
+    for log, names in (("run.log", ("drift_uv",)), ("post.log", ("sdr_db", "fin_mhz", "amplitude_v"))):
+        path = folder / log
+        if not path.is_file():
+            raise SweepError(f"{path} is missing")
+        text = path.read_text(errors="replace")
+        found.update({name: figure(text, name, path) for name in names})
+    return found
 
 
 def sweep(corner):
@@ -79,8 +84,10 @@ def sweep(corner):
             print(f"sdr_sweep: {corner} at {cycles} cycles ran at {found['fin_mhz']} MHz", file=sys.stderr)
             rows.append({**row, "sdr_db": "", "amplitude_v": "", "drift_uv": "", "status": "failed"})
             continue
+        # a run that was not yet periodic keeps its figures but counts as failed
+        status = "ok" if found["drift_uv"] <= DRIFT_LIMIT_UV else "not periodic"
         rows.append({**row, "sdr_db": f"{found['sdr_db']:.4g}", "amplitude_v": f"{found['amplitude_v']:.6g}",
-                     "drift_uv": f"{found['drift_uv']:.3g}", "status": "ok"})
+                     "drift_uv": f"{found['drift_uv']:.3g}", "status": status})
     return rows
 
 
