@@ -12,7 +12,9 @@
 // settle bench's step (-0.45 V to +0.45 V differential output, code 16), at
 // the read instant and over 40 to 47.5 ns after the phi2 edge.
 //
-// The defaults are the typical corner's, as the model bench printed them at tt.
+// The defaults are the typical corner's, as the model bench printed them in a
+// signoff sim run at tt with the extracted core and the capacitors of Noise
+// margin against settling (design failures).
 // The model bench sets every parameter but the droop from its own transistor
 // runs at each corner. The droop is not measured there: its default is the
 // hold bench's 0.0059 mV over 10 us at ff_hot in the whole CI run of commit
@@ -22,23 +24,23 @@ module sc_gain_stage_model #(
     parameter real VDDA_V = 1.2,
 
     // closed-loop gain (1 + cs/cf(code)) * (1 - gain_error), cf(code) = cf_main + code * cu
-    parameter real CS_OVER_CU = 499.73,
-    parameter real CF_MAIN_OVER_CU = 482.39,
-    parameter real GAIN_ERROR = 8.79e-4,
+    parameter real CS_OVER_CU = 427.47,
+    parameter real CF_MAIN_OVER_CU = 410.68,
+    parameter real GAIN_ERROR = 9.09e-4,
 
     // differential output offset, added to every sample
-    parameter real OFFSET_V = 34e-6,
+    parameter real OFFSET_V = 8.2e-6,
 
     // share of the previous sample's distance from the new one that the new one keeps
-    parameter real MEMORY = 4.34e-4,
+    parameter real MEMORY = 0.88e-4,
 
     // dead time after phi2g rises, slew rate and closed-loop time constant
-    parameter real DELAY_NS = 2.64,
-    parameter real SLEW_V_PER_NS = 0.0881,
-    parameter real TAU_NS = 2.45,
+    parameter real DELAY_NS = 2.56,
+    parameter real SLEW_V_PER_NS = 0.0815,
+    parameter real TAU_NS = 2.61,
 
     // input-referred sampled noise of both phases, one gaussian draw a sample,
-    // off unless set (107.4e-6 at tt)
+    // off unless set (94.3e-6 at tt)
     parameter real NOISE_VRMS = 0.0,
     parameter integer NOISE_SEED = 1,
 
