@@ -4,7 +4,7 @@
     python3 sweeps/sdr_sweep.py [CORNER ...]
 
 Runs the sdr bench through signoff sim at each corner (tt and ss_cold unless
-named), one corner at a time with two simulations at once, and writes
+named), one corner at a time with four simulations at once, and writes
 sweeps/sdr_frequency.csv. A point with no figure is written as failed and
 the script exits 1 once the file is written.
 """
@@ -23,7 +23,7 @@ CORNERS = ("tt", "ss_cold")
 CYCLES = (1, 5, 11, 17, 21, 25, 29, 31)
 SAMPLES = 64
 PERIOD = 100e-9
-JOBS = 2
+JOBS = 4
 DRIFT_LIMIT_UV = 20
 FIELDS = ("corner", "cycles", "fin_mhz", "sdr_db", "amplitude_v", "drift_uv", "status")
 
