@@ -363,6 +363,27 @@ run the sine at 50 mV either side of half the supply at every corner. Each
 operating point of these decks is found by ngspice's dynamic gmin stepping,
 as at half the supply.
 
+Newton's method alone does not find that operating point. Three attempts
+were run at tt on the settle deck's operating point, with gmin and source
+stepping and the transient operating point switched off
+(gminsteps=0 srcsteps=0 notrop), each with ngspice by hand on the deck that
+signoff sim wrote:
+
+- no starting values: every node went to NaN in the first iterations, and
+  ngspice stopped with "timestep too small";
+- 2000 iterations instead of 100 (itl1): the same;
+- starting values (.nodeset) from the gmin-stepped solution: all 210 nodes
+  that ngspice printed, or the 42 nets of the fixture and of the stage's own
+  level, converged directly; the 16 bias, summing-node and phase nets, the
+  supplies and phases, or those with the outputs and the Cf bottom plates
+  (up to 22 nets) did not.
+
+Starting values of 42 nets would have to follow every corner, supply and
+code, so the decks keep gmin stepping, which converged at every corner and
+at both ends of the input common-mode range in the runs since the fixture
+took its operating point at half the supply. Source stepping and the
+transient operating point are no longer reached in any whole-stage deck.
+
 A transient operating point in the cmloop deck
 ----------------------------------------------
 

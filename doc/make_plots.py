@@ -57,6 +57,10 @@ SOURCES = {
     "logic_routing": "OpenROAD flow",
     "logic_setup_slack": "OpenROAD flow",
     "logic_hold_slack": "OpenROAD flow",
+    "noise_margin": "extracted core, .noise estimate",
+    "noise_drift": "extracted core, .noise estimate",
+    "offset_drift": "extracted core, mismatch",
+    "trim_drift": "extracted core, mismatch",
     "cmloop_drift": "schematic",
     "boostloop_drift": "schematic",
 }
