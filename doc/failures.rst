@@ -449,6 +449,61 @@ The first attempt reversed the share (-246 ppm at tt) and missed at tt. In
 the second each input column couples 0.12 fF to each output, and the row is
 met at the four corners.
 
+Memory from the sampling phase at the slow corners
+--------------------------------------------------
+
+With Cs, Cf and the trim unit 1.5 times larger (Noise margin against
+settling), the whole CI run of commit 67f4098 gave 0.324 and 0.239 mV on
+the memory row at ss_cold and ss_hot, against 0.106 and 0.103 mV at tt and
+ff_hot. The error was flat from 35 to 47 ns after the phi2 edge, so it was
+not settling of the amplification phase. A run of the memory deck at
+ss_cold with the plates of Cs and Cf saved (ngspice by hand on the deck
+that the CI run wrote) showed the sampling phase unfinished: when phi1d
+opened, the voltage across Cs and across Cf differed by about 0.16 mV
+differential between the step sample and a later sample of the same input,
+which accounts for the whole 0.32 mV at the output. The Cf bottom plate
+starts each sampling phase at the previous output, so what is left of that
+start when phi1d opens is a share of the previous sample. Across 30 to
+40 ns the difference fell with a time constant of 5.9 ns: about 3.6 ns of
+the 1 kohm source into some 3.6 pF, 1.6 ns of the 0.9 kohm input TG into
+1.8 pF, and 0.8 ns of the 220 ohm top-plate switch, in a 48 ns phase.
+
+A second candidate, charge lost through the top-plate switch when the
+phi2 kick takes a summing node below ground (to -0.12 V at ss_cold in the
+step sample, against +0.09 V in the settled one), was measured in the same
+deck with zero-volt sources in series with both top-plate switches: their
+differential charge in the amplification phase differed by 0.014 fC
+between the two samples, some 8 uV at the output, so it is not the cause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - memory bench, mV (extracted core)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - before: input TGs 16/32 um, top-plate switches 8 um (whole CI run of commit 67f4098)
+     - 0.106
+     - 0.324
+     - 0.239
+     - 0.103
+   * - attempt 1: input TGs 32/64 um, top-plate switches 16 um, phi1d and phi1e drivers scaled with their load
+     - 0.099
+     - 0.174
+     - 0.183
+     - 0.101
+   * - attempt 2: input TGs 32/64 um, top-plate switches 8 um
+     -
+     - 0.208
+     - 0.180
+     -
+
+Each line after the first is from signoff sim runs of the memory bench at
+those corners. The first attempt is the design. The 1 kohm source sets a
+floor of about 3.6 ns on the time constant; the rest, about 0.1 mV at tt, is
+the memory that Memory of the previous sample left.
+
 Noise margin against settling
 -----------------------------
 

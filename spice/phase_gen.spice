@@ -32,28 +32,28 @@ xdc2p pd d1r vddd vddd sg13_lv_pmos w=2u l=0.13u $ same size as xec2p so only th
 xdc2n pd d1r vss vss sg13_lv_nmos w=1u l=0.13u $ same size as xec2n
 
 * phi1e, 40 fF
-xea1p pe_b pe vddd vddd sg13_lv_pmos w=1u l=0.13u $ fanout of three into xea2
-xea1n pe_b pe vss vss sg13_lv_nmos w=0.5u l=0.13u $ fanout of three into xea2
-xea2p phi1e pe_b vddd vddd sg13_lv_pmos w=3u l=0.13u $ 40 fF at the fanout of the phi1d driver
-xea2n phi1e pe_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ 40 fF at the fanout of the phi1d driver
+xea1p pe_b pe vddd vddd sg13_lv_pmos w=1.7u l=0.13u $ fanout of three into xea2
+xea1n pe_b pe vss vss sg13_lv_nmos w=0.85u l=0.13u $ fanout of three into xea2
+xea2p phi1e pe_b vddd vddd sg13_lv_pmos w=5u l=0.13u $ about 70 fF with the 16 um top-plate switches, at the fanout of the phi1d driver
+xea2n phi1e pe_b vss vss sg13_lv_nmos w=2.5u l=0.13u $ about 70 fF with the 16 um top-plate switches, at the fanout of the phi1d driver
 
 * phi1e_b, 10 fF
-xetn pe vddd pet vss sg13_lv_nmos w=0.5u l=0.13u $ always on, stands in for xea1
-xetp pe vss pet vddd sg13_lv_pmos w=1u l=0.13u $ always on, stands in for xea1
+xetn pe vddd pet vss sg13_lv_nmos w=0.85u l=0.13u $ always on, stands in for xea1
+xetp pe vss pet vddd sg13_lv_pmos w=1.7u l=0.13u $ always on, stands in for xea1
 xeb1p phi1e_b pet vddd vddd sg13_lv_pmos w=1u l=0.13u $ 10 fF at about the same fanout
 xeb1n phi1e_b pet vss vss sg13_lv_nmos w=0.5u l=0.13u $ 10 fF at about the same fanout
 
 * phi1d, the input tgs' nmos gates
-xda1p pd_b pd vddd vddd sg13_lv_pmos w=2.6u l=0.13u $ fanout of three into xda2
-xda1n pd_b pd vss vss sg13_lv_nmos w=1.3u l=0.13u $ fanout of three into xda2
-xda2p phi1d pd_b vddd vddd sg13_lv_pmos w=8u l=0.13u $ 0.1 to 0.25 pF with the wire at tt, edges under 0.2 ns at ss_cold
-xda2n phi1d pd_b vss vss sg13_lv_nmos w=4u l=0.13u $ 0.1 to 0.25 pF with the wire at tt, edges under 0.2 ns at ss_cold
+xda1p pd_b pd vddd vddd sg13_lv_pmos w=5.2u l=0.13u $ fanout of three into xda2
+xda1n pd_b pd vss vss sg13_lv_nmos w=2.6u l=0.13u $ fanout of three into xda2
+xda2p phi1d pd_b vddd vddd sg13_lv_pmos w=16u l=0.13u $ twice the drive for the 32 um input tgs, 0.2 to 0.5 pF
+xda2n phi1d pd_b vss vss sg13_lv_nmos w=8u l=0.13u $ twice the drive for the 32 um input tgs, 0.2 to 0.5 pF
 
 * phi1d_b, the input tgs' pmos gates
-xdtn pd vddd pdt vss sg13_lv_nmos w=1.3u l=0.13u $ always on, stands in for xda1
-xdtp pd vss pdt vddd sg13_lv_pmos w=2.6u l=0.13u $ always on, stands in for xda1
-xdb1p phi1d_b pdt vddd vddd sg13_lv_pmos w=8u l=0.13u $ 0.2 to 0.45 pF of gate at tt, edges under 0.3 ns at ss_cold
-xdb1n phi1d_b pdt vss vss sg13_lv_nmos w=4u l=0.13u $ 0.2 to 0.45 pF of gate at tt, edges under 0.3 ns at ss_cold
+xdtn pd vddd pdt vss sg13_lv_nmos w=2.6u l=0.13u $ always on, stands in for xda1
+xdtp pd vss pdt vddd sg13_lv_pmos w=5.2u l=0.13u $ always on, stands in for xda1
+xdb1p phi1d_b pdt vddd vddd sg13_lv_pmos w=16u l=0.13u $ twice the drive for the 64 um input tgs, 0.4 to 0.9 pF
+xdb1n phi1d_b pdt vss vss sg13_lv_nmos w=8u l=0.13u $ twice the drive for the 64 um input tgs, 0.4 to 0.9 pF
 
 * phi2g_b, cmfb and bootstrap gates
 xga1p g0 g0b vddd vddd sg13_lv_pmos w=2.6u l=0.13u $ fanout of three into xga2

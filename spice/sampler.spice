@@ -34,18 +34,18 @@ xcfp xp bfp cap_cmim w=33.901u l=33.901u mm_ok=1 $ 1.729 pF = cs - 16.8 cu, so c
 xcfn xn bfn cap_cmim w=33.901u l=33.901u mm_ok=1 $ as xcfp
 
 * input tgs, phi1d
-xisnp vinp phi1d bsp vss sg13_lv_nmos w=16u l=0.3u ng=2 $ 0.9 kohm at ss_cold near vdd/2, where 0.3 um gives the least ron*c
-xispp vinp phi1d_b bsp vdda sg13_lv_pmos w=32u l=0.3u ng=4 $ twice the nmos
-xifnp vinp phi1d bfp vss sg13_lv_nmos w=16u l=0.3u ng=2 $ as xisnp
-xifpp vinp phi1d_b bfp vdda sg13_lv_pmos w=32u l=0.3u ng=4 $ as xispp
-xisnn vinn phi1d bsn vss sg13_lv_nmos w=16u l=0.3u ng=2 $ as xisnp
-xispn vinn phi1d_b bsn vdda sg13_lv_pmos w=32u l=0.3u ng=4 $ as xispp
-xifnn vinn phi1d bfn vss sg13_lv_nmos w=16u l=0.3u ng=2 $ as xisnp
-xifpn vinn phi1d_b bfn vdda sg13_lv_pmos w=32u l=0.3u ng=4 $ as xispp
+xisnp vinp phi1d bsp vss sg13_lv_nmos w=32u l=0.3u ng=4 $ half the 0.9 kohm of a 16 um tg at ss_cold near vdd/2; 16 um left 0.32 mV of the previous sample at ss_cold with 1.8 pf (design failures)
+xispp vinp phi1d_b bsp vdda sg13_lv_pmos w=64u l=0.3u ng=8 $ twice the nmos
+xifnp vinp phi1d bfp vss sg13_lv_nmos w=32u l=0.3u ng=4 $ as xisnp
+xifpp vinp phi1d_b bfp vdda sg13_lv_pmos w=64u l=0.3u ng=8 $ as xispp
+xisnn vinn phi1d bsn vss sg13_lv_nmos w=32u l=0.3u ng=4 $ as xisnp
+xispn vinn phi1d_b bsn vdda sg13_lv_pmos w=64u l=0.3u ng=8 $ as xispp
+xifnn vinn phi1d bfn vss sg13_lv_nmos w=32u l=0.3u ng=4 $ as xisnp
+xifpn vinn phi1d_b bfn vdda sg13_lv_pmos w=64u l=0.3u ng=8 $ as xispp
 
 * top-plate switches, phi1e
-xtp xp phi1e vcm_x vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 220 ohm at ss_cold up to 0.25 V, shortest for the least injection
-xtn xn phi1e vcm_x vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as xtp
+xtp xp phi1e vcm_x vss sg13_lv_nmos w=16u l=0.13u ng=4 $ half the 220 ohm of an 8 um switch at ss_cold up to 0.25 V, in series with cs and cf in phi1; shortest for the least injection
+xtn xn phi1e vcm_x vss sg13_lv_nmos w=16u l=0.13u ng=4 $ as xtp
 
 * phase 2, cs plates shorted and cf flipped to the outputs
 * a tg of 400 ohm near mid-rail at ss_cold would put over 0.3 pF on each
