@@ -98,10 +98,11 @@ Performance
 -----------
 
 Every row of the specification is listed with its least, typical and greatest
-value over the sign-off corners, from the whole CI run of 2026-12-25 on a
-clean clone of commit 5535790 ("Settle deck: steps of at most 0.2 ns, within
-0.035 ns of 0.05 ns steps at the four corners"). The plots and tables of this
-datasheet were made by doc/make_plots.py from the records of that run.
+value over the sign-off corners, from the whole CI run of 2026-12-26 on a
+clean clone of commit 827bf3e ("Faults: the sdr row's planted case out of
+CI"). The plots and tables of this datasheet were made by doc/make_plots.py
+from the records of that run, except the SDR plot, which make sdr_sweep made
+on the same circuit (its run is named under it).
 Whole-stage figures come from transistor runs in which the OTA core is the
 drawn cell, extracted by Magic with capacitance only, and the bias, sampler,
 trim array and phase generator are schematics with the kit's junction areas
@@ -119,16 +120,40 @@ and the gain error after trim from 3 samples at each corner (seeds 1 to 3),
 each trimmed to its own code.
 
 The stage keeps a small share of the previous sample in each new one, because
-the outputs are not reset between samples. The model bench measures this memory
-at each corner, and the memory bench reads it as the error of the first sample
-after a step from -0.225 V to +0.225 V in (at most 0.2 mV). The model bench's
-figures in this datasheet, 230 to 530 ppm of the difference between the two
-samples, are from the drawn core before its input columns were moved away from
-the output columns. After the move the memory bench gives 0.100, 0.071, 0.080
-and 0.132 mV at tt, ss_cold, ss_hot and ff_hot, or 80 to 150 ppm (a signoff sim
-run of the memory bench at each corner, extracted core). The memory acts as a
-linear filter on the sample stream, so it moves the gain at high input
-frequencies by about twice that share and adds no distortion.
+the outputs are not reset between samples. The memory bench reads it as the
+error of the first sample after a step from -0.225 V to +0.225 V in, against
+a later sample of the same input: 0.099 to 0.183 mV over the corners, at most
+0.2 mV (rows of the project's own below). The model bench measures it as a
+share of the previous sample's distance from the new one, 60 to 130 ppm over
+the corners (MEMORY in the model's parameters below), and the model applies
+that share to every sample. The memory acts as a linear filter on the
+sample stream, so it moves the gain at high input frequencies and adds no
+distortion.
+
+Rows of the project's own
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The project holds the stage to rows beyond the specification: margins under
+the noise, settling and power limits, the trim span, the input common-mode
+range, the SDR near Nyquist, the memory of the previous sample, the output
+step of the settle and memory benches, and the drift of every clocked bench,
+which shows that each figure was read in the periodic steady state. Same run
+and sources as above.
+
+.. include:: performance_own.rst
+
+Linearity against input frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sdr bench applies a coherent -1 dBFS sine of a set number of cycles in
+64 samples, reads the output at the SAR instant from sample 16 on, and fits
+a sine at the known frequency. At 31 cycles, 4.84 MHz, the highest coherent
+frequency below Nyquist, it gives 67.9 to 84.3 dB over the corners, at least
+66 dB. The SDR falls with the input frequency, most at the slow corners.
+
+.. figure:: sdr_frequency.png
+
+   SDR against input frequency at tt and ss_cold, sdr bench, make sdr_sweep.
 
 .. figure:: settling.png
 
@@ -150,8 +175,9 @@ It waits for held to fall and rise again between levels, and it writes no code
 when a reading is missing, garbled or saturated, or when the code falls
 outside 0 to 31.
 
-Code 16 gives a gain of 2.000 at tt, code 0 about 1.9% more and code 31
-about 1.7% less at every corner (trim span bench). Every code adds to Cf and
+Code 16 gives a gain of 2.000 at tt. Code 0 gives 1.91% to 1.95% more and
+code 31 1.68% to 1.74% less than a gain of 2 over the corners (trim span
+bench, whole CI run named above). Every code adds to Cf and
 the gain goes as 1/Cf, so the step between codes shrinks with the code, and
 the step from code 0 to 1, about 0.13% of the gain, is the largest. The
 step from code 15 to 16, where every bit changes, is 0.12% from 1 + Cs/Cf at

@@ -7,7 +7,9 @@ fixed in the plan. The table keeps each finding with its failing case, its
 severity, the fix, and the bench or test that covers it, with the figure of
 this design where one was measured. Severity is high where a binding row or
 the stage's function fails, and medium where a bench would pass a faulty
-design or a check could not be trusted.
+design or a check could not be trusted. The figures in the last column are
+from the whole CI run of commit 827bf3e on 2026-12-26 (Cases of the sign-off
+with margin) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -28,30 +30,29 @@ design or a check could not be trusted.
        number at 17.3 units rather than 18. The
        procedure fails instead of clamping when the code falls outside 0 to
        31.
-     - trim bench, three mismatch samples a corner: code 16 at tt, ss_cold and
-       ff_hot and 14 at ss_hot, gain error 0.002% to 0.045% (whole sign-off
-       run). Trim tests of an out-of-range code.
+     - trim bench, three mismatch samples a corner: code 16 for every sample
+       at every corner, gain error 0.003% to 0.039%. Trim tests of an
+       out-of-range code.
    * - R2
      - With the outputs reset in phi1, a -FS to +FS input moved the OTA only
        0.4 V, so the settle bench never saw slewing, and the final value came
        from the end of the same phase.
      - high
-     - No output reset. The deck fails unless the output moves 0.8 V, and the
-       final value comes from the same phase held 1 us. The outputs were then
+     - No output reset. The output step is a row of its own (at least
+       0.8 V), and the final value comes from the same phase held 1 us. The outputs were then
        found to relax toward zero in phi1 through the OTA's output
        resistance, which gain-boosted cascodes reduced, and the input step is
        12.5% beyond full scale.
-     - settle bench: 27.3 ns at tt with a 0.999 V step, 42.8 ns at ss_cold,
-       40.4 ns at ss_hot with a 0.949 V step, 26.9 ns at ff_hot (whole
-       sign-off run).
+     - settle bench: 27.8 ns at tt with a 1.077 V step, 28.0 ns at ss_cold,
+       33.3 ns at ss_hot with a 1.027 V step, 26.9 ns at ff_hot.
    * - R3
      - Settling had no margin at ss_hot once gm/ID at 85 C, the wcs capacitor
        corner, the 0.05% band and the switch channels were counted.
      - high
      - Gm and tau sized at ss_hot with the wcs load: tail 300 uA, sinks 1.27
        times the tail.
-     - settle bench at ss_hot: 40.4 ns with the gain-boosted OTA (whole
-       sign-off run), against 45 ns.
+     - settle bench at ss_hot: 33.3 ns with the gain-boosted OTA and the
+       larger capacitors, against 45 ns.
    * - R4
      - At ss_cold and 1.08 V a mid-rail TG barely conducts, so 300 ohm costs
        0.8 pF on the output and 3 kohm costs about 28 deg of phase.
@@ -59,7 +60,7 @@ design or a check could not be trusted.
      - Switch study at ss_cold and tt first. Input and trim TGs at 0.3 um, and
        bootstrapped NMOS phase-2 switches of 215 ohm with 7 fF on the output.
      - switch study (Switches, On-resistance and Sizes). Loop bench with the
-       switches on: 85.3 deg at ss_cold, 84.9 deg at ff_hot (whole sign-off run).
+       switches on: 83.3 deg at ss_cold, 82.5 deg at ff_hot.
    * - R5
      - The ac and noise benches had no DC operating point, because the summing
        nodes, shorted Cs plates and CMFB gate see only capacitors, gates and
@@ -68,17 +69,19 @@ design or a check could not be trusted.
      - Noiseless 1 Gohm ties to the values of a short transient of the same
        deck, including the gates of the bootstrapped switches, and a failure
        when the operating point is more than 5 mV from that transient.
-     - loop, cmloop and noise benches. Largest difference 0.29 mV in phi2 and
-       2.0 mV in phi1, both at ff_hot (whole sign-off run). The
-       same benches with twelve tie steps failed at ff_hot with 11.4 mV.
+     - loop, cmloop and noise benches. The ties are now corrected until every
+       tied node is within 10 uV of its clocked value, and the clocked values
+       moved 0.27 mV at most over five periods (drift rows). With twelve tie
+       steps, before that, the same benches had failed at ff_hot with 11.4 mV
+       (first landing).
    * - R6
      - The sine reference counted the sampling delay as error, 0.52% FS at the
        zero crossing at ss_cold.
      - high
      - One delay fitted over the record, bounded and printed, with gain and
        offset kept in the error.
-     - sine bench: 0.335% FS with a 7.6 ns delay at ss_cold, 0.126% FS with
-       4.5 ns at tt (whole sign-off run).
+     - sine bench: 0.0042% FS with a 5.0 ns delay at ss_cold, 0.0025% FS
+       with 4.5 ns at tt.
        Measurement tests in which a gain of 2, a flipped sign and swapped
        phases fail.
    * - R7
@@ -90,8 +93,8 @@ design or a check could not be trusted.
        for held to fall and rise between levels, and rst_n clears freeze only
        on phi2 rising.
      - hold logic bench (failures = 0, reset_unknowns = 0), hold bench (droop
-       0.010 mV at ff_hot, frozen after start-up, hold run) and trim tests of a record in which held
-       does not fall.
+       0.0031 mV at ff_hot, frozen after start-up) and trim tests of a record
+       in which held does not fall.
    * - R8
      - Model agreement compared a noisy model with an offset against noiseless
        nominal transistors, so noise alone failed the 0.03% row for about a
@@ -99,7 +102,7 @@ design or a check could not be trusted.
      - medium
      - The agreement run has the model's noise off and its offset at the
        nominal transistor value.
-     - model bench, not built yet. Listed as pending.
+     - model bench: agreement 0.0002% to 0.012% FS over the corners.
    * - R9
      - The CI run time was not counted. A trim of five codes with three
        transients each came to 180 whole-stage transients.
@@ -284,7 +287,117 @@ own source capacitance" on 2026-12-25.
        75.7 deg at tt). A fourth, one Cf at a tenth of its length, was also
        refused at the sine bench's drift check (28 uV at tt).
      - faults check of the whole CI run: both entries listed, neither
-       caught.
+       caught. Both are caught since P1 below.
+
+Cases of the sign-off with margin
+---------------------------------
+
+Once the specification was built, a reading of the stage against runs made
+outside the project found that it could not sign off whole, that its
+thinnest rows had little margin, and that some of its ranges had never been
+run. Each case below was worked through on the extracted core. "Whole CI
+run" below is the run of `.ci/run` on a clean clone of commit 827bf3e ("Faults: the sdr row's planted case out of CI") on
+2026-12-26, with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, figure
+   * - P1
+     - The sink and tail faults each stopped their decks at a drift check
+       that quit the deck, and a stopped bench gives sign-off no value, so
+       the stage could not reach SIGNOFF PASS and three faults stood as
+       misses. settle20 printed no figure when the 20 MS/s phase ended
+       unsettled.
+     - high
+     - Every whole-stage and small-signal deck prints its drift and carries
+       on, with rows of the project's own at 20 uV and 1 mV at every corner
+       where the bench runs. The settle post gives the phase's length as a
+       lower bound, said so, where the output never enters the band, and
+       the output step is a row of its own (at least 0.8 V). settle20 reads
+       its settling time in its held phase.
+     - drift rows: largest 6.0 uV in the whole-stage decks and
+       0.27 mV in the small-signal decks (whole CI run). Faults check
+       of the whole CI run: sink_width, sink_width_sine and tail_width
+       caught. settle20: 27.85 ns at tt, 33.54 ns at ss_hot
+       (stretch row, listed).
+   * - P2
+     - Noise at 85 C was 117.8 uVrms against 120, 1.8% margin.
+     - medium
+     - Cs, Cf main and the trim unit 1.5 times larger, so every gain keeps
+       its value (design failures, Noise margin against settling), with
+       rows of the project's own for noise at most 110 uVrms, settling at
+       most 36 ns and power at most 1.3 mW.
+     - noise bench at tt: 94.1 and 103.2 uVrms at 27 and 85 C; settle
+       bench 26.9 to 33.3 ns over the corners; power 1.162 mW
+       (whole CI run).
+   * - P3
+     - Code 31 reached only 1.43% below a gain of 2 at tt.
+     - medium
+     - The trim unit a further 1.17 times larger and Cf main at Cs less
+       16.8 units, so code 16 still gives 2.000 at tt (design failures,
+       Trim span short at code 31). A command bench, trim_span, reads the
+       held gain at codes 0, 1, 16 and 31.
+     - trim_span bench: up 1.91 to 1.95%, down 1.68 to
+       1.74%, largest step 0.127% (whole CI run). Planted case
+       trim_unit_span caught.
+   * - P4
+     - With the input common mode 50 mV below half the supply, the
+       operating point failed at ss_cold, and no document gave the range.
+     - medium
+     - The fixture takes its operating point at half the supply and moves
+       the input common mode in the first 0.2 us. The datasheet gives half
+       the supply plus and minus 50 mV. Newton's method alone still does
+       not find the operating point; ngspice's gmin stepping does, at every
+       corner (design failures, Input common mode below half the supply).
+     - sine bench at icm = -0.05 and +0.05 V: 0.018% FS at worst,
+       drift at most 3.5 uV (whole CI run).
+   * - P5
+     - Nothing measured the stage against input frequency.
+     - medium
+     - sdr bench: a coherent -1 dBFS sine of a set number of cycles in 64
+       samples, read at the SAR instant from sample 16, SDR from a fitted
+       sine; make sdr_sweep runs it at eight frequencies.
+     - sdr bench at 31 cycles (4.84 MHz): 67.9 to 84.3 dB
+       (whole CI run); the wider TGs of P6 cost 8 dB of it at tt (design
+       failures, Memory from the sampling phase at the slow corners). Plot
+       of the datasheet from make sdr_sweep on the same circuit
+       (sweeps/sdr_frequency.csv names its run). The sdr row has no
+       planted case in CI, because four 8 us transients of a faulty stage
+       took 20 minutes of the faults check; a dropped digit in the pmos
+       width of one input TG, run by hand in a patched copy, gave 54.9 dB
+       at ss_cold and 78.5 dB at tt (signoff sim of the sdr bench).
+   * - P6
+     - Each sample kept 390 to 540 ppm of the previous one, 0.418 mV at tt
+       after a full-scale step.
+     - high
+     - The drawn core's input columns moved away from the output columns
+       (design failures, Memory of the previous sample), and the input TGs
+       and top-plate switches twice as wide for the larger capacitors
+       (Memory from the sampling phase at the slow corners). The outputs
+       stay unreset.
+     - memory bench: 0.099 to 0.183 mV (whole CI run). Planted
+       case memory_columns caught.
+   * - P7
+     - The model's droop was a default copied from the hold bench; the
+       cmloop deck's operating point needed ngspice's transient fallback at
+       ss_cold; R2 and R3 quoted the first landing's figures.
+     - low
+     - The model and the datasheet say where the droop comes from and
+       from which run. The cmloop deck ends its tie passes once every tied
+       node is within 10 uV. The first table's figures are from the whole
+       CI run named above.
+     - cmloop bench: 88.70 to 90.19 deg (whole CI run). The operating
+       points under its AC analyses converged by gmin stepping at every
+       corner, but at ss_cold two earlier ones, the start of the clocked run
+       and the first tie pass of the sampling phase, still needed the
+       transient fallback once the sampler's switches were widened (design
+       failures, A transient operating point in the cmloop deck).
 
 Crossings of the ranges
 -----------------------

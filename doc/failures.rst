@@ -381,8 +381,9 @@ signoff sim wrote:
 Starting values of 42 nets would have to follow every corner, supply and
 code, so the decks keep gmin stepping, which converged at every corner and
 at both ends of the input common-mode range in the runs since the fixture
-took its operating point at half the supply. Source stepping and the
-transient operating point are no longer reached in any whole-stage deck.
+took its operating point at half the supply. In the whole CI run of commit
+827bf3e no whole-stage deck reached source stepping or the transient
+operating point (their logs read for both).
 
 A transient operating point in the cmloop deck
 ----------------------------------------------
@@ -394,6 +395,18 @@ them failed gmin and source stepping (signoff sim of the cmloop bench at
 ss_cold, ss_hot and ff_hot). The passes now end once every tied node is within
 10 uV of its clocked value. The same run then took 16 analyses instead of 90,
 with no transient operating point, and the margin stayed at 90.18 deg.
+
+With the input TGs and top-plate switches twice as wide (Memory from the
+sampling phase at the slow corners), the whole CI run of commit 827bf3e
+flagged the cmloop bench again at ss_cold. Its log shows two operating
+points that failed gmin and source stepping and were found by the transient
+fallback: the one at the start of the clocked run, and the first one of the
+sampling phase's tie passes. Every later pass, and the operating points
+under both AC analyses, converged by gmin stepping, and the margin was
+90.19 deg. A run of that deck with gminsteps=100 and srcsteps=100 (ngspice
+by hand on the deck that the CI run wrote) did worse: the transient fallback
+itself then failed. The bench stays as it is, with this written down; its
+figure rests on true operating points.
 
 Memory of the previous sample
 -----------------------------
@@ -504,6 +517,19 @@ those corners. The first attempt is the design. The 1 kohm source sets a
 floor of about 3.6 ns on the time constant; the rest, about 0.1 mV at tt, is
 the memory that Memory of the previous sample left.
 
+The wider TGs cost linearity near Nyquist. The sdr bench at 31 cycles gave
+72.4, 72.0, 67.9 and 84.3 dB at tt, ss_cold, ss_hot and ff_hot in the whole
+CI run of commit 827bf3e, against 80.5, 72.7, 71.9 and 92.8 dB with the
+16 um TGs and 8 um top-plate switches (signoff sim of the sdr bench at each
+corner). With the TGs back at 16 um and the top-plate switches kept at
+16 um, the sdr bench gave 80.4 dB at tt (signoff sim of the sdr bench at
+tt), so the loss comes with the TG width. The SDR falls with the input
+frequency (make sdr_sweep), which points at the TGs' junction capacitance,
+charged through the 1 kohm source, or at their larger share of the charge
+when phi1d opens; neither was measured apart. The design keeps the 32 um
+TGs, because the memory row needs the faster sampling and the sdr row is
+met at every corner.
+
 Noise margin against settling
 -----------------------------
 
@@ -545,7 +571,14 @@ Slewing and the time constant grow with CLtot. Power does not change.
      - 105.8
      - 33.2
      - 1.156
+   * - the same, with the core's input columns moved and the sampler's switches widened
+     - 94.1
+     - 103.2
+     - 33.3
+     - 1.162
 
+The third line is from the whole CI run of commit 827bf3e (Memory of the
+previous sample, Memory from the sampling phase at the slow corners).
 The first line is from the whole CI run of commit 5535790 (noise and power)
 and a signoff sim run of the settle bench at ss_hot. The second line is from
 signoff sim runs of the noise bench at tt at both temperatures, of the settle

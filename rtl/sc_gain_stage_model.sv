@@ -14,7 +14,8 @@
 //
 // The defaults are the typical corner's, as the model bench printed them in a
 // signoff sim run at tt with the extracted core and the capacitors of Noise
-// margin against settling (design failures).
+// margin against settling (design failures), before the sampler's switches
+// were widened.
 // The model bench sets every parameter but the droop from its own transistor
 // runs at each corner. The droop is not measured there: its default is the
 // hold bench's 0.0059 mV over 10 us at ff_hot in the whole CI run of commit

@@ -49,6 +49,7 @@ tester's read.
 | measurements of the benches | python/scstage/measure.py |
 | span and largest step of the trim | python/scstage/span.py, run by benches/trim_span.py |
 | model parameters from transistor records | python/scstage/model_fit.py |
+| SDR against input frequency, outside CI | sweeps/sdr_sweep.py, run by make sdr_sweep |
 | datasheet plots and tables | doc/make_plots.py |
 
 ## Results
@@ -62,33 +63,44 @@ and phase generator are schematics with the kit's junction areas and the
 estimated wire loads. The cmloop and boostloop decks wire the OTA, boost and
 CMFB schematics themselves, because their probes sit inside the core, so
 their figures are from the schematic. Every figure below is from one run:
-the whole CI run of 2026-12-25 on a clean clone of commit 5535790 ("Settle
-deck: steps of at most 0.2 ns, within 0.035 ns of 0.05 ns steps at the four
-corners") (`.ci/run`, which runs `signoff run` on signoff/ota_core.toml and then
-on signoff/sc_gain_stage.toml), which ended SIGNOFF PASS for the core and
-SIGNOFF OPEN for the stage, with every row met and three planted faults
-listed as misses. The datasheet, doc/datasheet.rst, gives the same run's
-figures with their least, typical and greatest values and its plots.
+the whole CI run of 2026-12-26 on a clean clone of commit 827bf3e ("Faults:
+the sdr row's planted case out of CI") with an empty HOME (`.ci/run`, which
+runs `signoff run` on signoff/ota_core.toml and then on
+signoff/sc_gain_stage.toml), which ended SIGNOFF PASS for both the core and the stage, with every row met and every planted fault caught. The datasheet,
+doc/datasheet.rst, gives the same run's figures with their least, typical
+and greatest values and its plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| settling of a 0.8 V step to 0.05%, ns | at most 45 | 26.2 | 26.6 | 31.2 | 25.2 | extracted core |
-| loop phase margin, deg | at least 60 | 83.2 | 82.6 | 83.5 | 81.9 | extracted core |
-| OTA core loop phase margin, deg (ota_core) | at least 60 | 83.7 | 83.7 | 84.4 | 82.2 | extracted core |
-| gain-boost loop phase margin, deg | at least 45 | 69.4 | 69.0 | 71.0 | 70.7 | schematic |
-| gain error after trim, %, worst of 3 samples (code) | at most 0.1 | 0.044 (17) | 0.049 (17) | 0.034 (16) | 0.030 (16) | extracted core |
-| output offset sigma before trim, mV, 30 samples | at most 6 | 3.54 |  |  |  | extracted core |
-| input-referred noise, uVrms, 27 C / 85 C (.noise estimate) | at most 120 | 107.4 / 117.8 |  |  |  | extracted core |
-| droop in hold over 10 us, mV | at most 0.4 |  |  |  | 0.0059 | extracted core |
-| power at 10 MS/s, mW | at most 2 | 1.156 |  |  |  | extracted core |
-| sine error at code 16, % FS | at most 0.5 | 0.025 | 0.027 | 0.011 | 0.012 | extracted core |
+| settling of a 0.8 V step to 0.05%, ns | at most 45 (own: 36) | 27.8 | 28.0 | 33.3 | 26.9 | extracted core |
+| loop phase margin, deg | at least 60 | 83.7 | 83.3 | 84.1 | 82.5 | extracted core |
+| OTA core loop phase margin, deg (ota_core) | at least 60 | 84.2 | 84.3 | 84.8 | 82.8 | extracted core |
+| gain-boost loop phase margin, deg | at least 45 | 69.3 | 68.9 | 70.9 | 70.6 | schematic |
+| gain error after trim, %, worst of 3 samples (code) | at most 0.1 | 0.013 (16) | 0.021 (16) | 0.032 (16) | 0.039 (16) | extracted core |
+| output offset sigma before trim, mV, 30 samples | at most 6 | 3.46 |  |  |  | extracted core |
+| input-referred noise, uVrms, 27 C / 85 C (.noise estimate) | at most 120 (own: 110) | 94.1 / 103.2 |  |  |  | extracted core |
+| droop in hold over 10 us, mV | at most 0.4 |  |  |  | 0.0031 | extracted core |
+| power at 10 MS/s, mW | at most 2 (own: 1.3) | 1.162 |  |  |  | extracted core |
+| sine error at code 16, % FS | at most 0.5 | 0.0025 | 0.0042 | 0.014 | 0.016 | extracted core |
 | CMFB loop phase margin, deg | at least 45 | 89.9 | 90.2 | 89.3 | 88.7 | schematic |
-| start-up, us | at most 10 | 3.20 | 3.40 | 3.20 | 3.00 | extracted core |
-| model against transistors at 45 ns, % FS | at most 0.03 | 0.0036 | 0.0062 | 0.015 | 0.0008 | model, extracted core |
-| SNDR of a -1 dBFS sine on the model, dB (stretch) | at least 58 | 61.5 | 62.9 | 61.1 | 60.2 | model |
+| start-up, us | at most 10 | 3.20 | 3.40 | 3.10 | 3.00 | extracted core |
+| model against transistors at 45 ns, % FS | at most 0.03 | 0.0017 | 0.0039 | 0.012 | 0.0002 | model, extracted core |
+| SNDR of a -1 dBFS sine on the model, dB (stretch) | at least 58 | 62.7 | 63.9 | 62.1 | 61.5 | model |
 | hold logic bench failures / unknowns after reset, around the model | 0 | 0 / 0 |  |  |  | Icarus |
 | hold logic after the stock flow: violations, setup and hold slack at slow and fast, ns | 0, at least 0 | 0, 39.0, 0.207 |  |  |  | OpenROAD |
-| settling at 20 MS/s, ns (stretch) | at most 22.5 | no figure, 0.89 mV out at the end of the phase | | | | extracted core |
+| settling at 20 MS/s in the stage's held phase, ns (stretch) | at most 22.5 | 27.9 | 28.2 | 33.5 | 27.0 | extracted core |
+| own: trim span above / below a gain of 2, % | at least 1.5 each | 1.95 / 1.69 | 1.95 / 1.68 | 1.91 / 1.71 | 1.93 / 1.74 | extracted core |
+| own: largest trim step, % of gain | at most 0.2 | 0.126 | 0.126 | 0.126 | 0.127 | extracted core |
+| own: sine error at half the supply -50 / +50 mV input common mode, % FS | at most 0.5 | 0.0074 / 0.0042 | 0.0097 / 0.015 | 0.014 / 0.017 | 0.018 / 0.017 | extracted core |
+| own: SDR at 4.84 MHz, 64 coherent samples, dB | at least 66 | 72.4 | 72.0 | 67.9 | 84.3 | extracted core |
+| own: memory after a full-scale step, mV | at most 0.2 | 0.099 | 0.174 | 0.183 | 0.101 | extracted core |
+| own: largest drift of a whole-stage bench over two periods, uV | at most 20 | 0.2 | 3.9 | 6.0 | 0.2 | extracted core |
+
+Rows marked own are rows of the project's own (signoff/sc_gain_stage.toml);
+the datasheet lists all of them, with the drift of every clocked bench. The
+stretch row at 20 MS/s is unmet: it is read in the stage's held phase, past
+the 22.5 ns of the 20 MS/s phase, and the fast bias mode that it needs is not
+built yet (signoff/pending).
 
 The drawn core is 136.5 um by 216.8 um (29,578 um2), with DRC clean in the
 kit's KLayout deck and LVS matched by Magic and netgen, and its planted
@@ -98,30 +110,28 @@ the kit's latch-up rule LU.b (farthest N+ corner 8.0 um from a substrate
 tie, limit 20 um) and the wide-metal spacing rules on the same GDS (no
 violation).
 
-The memory row, a row of the project's own, came after that run and is not
-in the table. Each sample keeps a share of the previous one, because the
-outputs are not reset. The memory bench reads the first sample after a step
-from -0.225 V to +0.225 V in at the read instant against a later sample of
-the same input (at most 0.2 mV). With the input columns of the drawn core
-moved away from the output columns it gives 0.100, 0.071, 0.080 and
-0.132 mV at tt, ss_cold, ss_hot and ff_hot, against 0.418 mV at tt before
-(`signoff sim` of the memory bench at each corner, extracted core; doc/failures.rst,
-Memory of the previous sample).
-
 Outside CI, the linearity bench (`signoff sim signoff/sc_gain_stage.toml
-linearity`, run at ss_cold and ss_hot on the extracted core after the run
-named above) puts the held gain at full scale 0.0049% below the gain at half
-scale at ss_cold and 0.023% below at ss_hot, and `make crossings` runs each block's shortest bench at four
-crossings of the ranges (figures in doc/design_review.rst, Crossings of the
-ranges).
+linearity`, run at ss_cold and ss_hot on the extracted core of an earlier
+commit, before the capacitors and sampler switches were resized) put the
+held gain at full scale 0.0049% below the gain at half scale at ss_cold and
+0.023% below at ss_hot; it was not rerun on this circuit. `make crossings`
+runs each block's shortest bench at four crossings of the ranges (figures of
+an earlier circuit in doc/design_review.rst, Crossings of the ranges), and
+`make sdr_sweep` runs the sdr bench at eight input frequencies at tt and
+ss_cold (the datasheet's plot, with its run).
 
 Open rows and parts not yet built are listed with their reasons in
-signoff/pending. Of the five planted faults, the slipped decimal point in the
-trim unit capacitor (function_typical, 16.5% of full scale at tt) and the
-freeze loaded on the wrong phase (206 failures of the hold logic bench) are
-caught. The sink and tail faults are listed misses: each patched stage fails
-to reach a periodic state at some corner, the benches stop at their drift
-check, and a row with no value is no miss to sign-off (doc/failures.rst).
+signoff/pending. All seven planted faults are caught in the run named above:
+the sink fault (settling 48 ns, a lower bound, at every corner), the same
+fault in the sine bench (25.6% FS at tt), the tail fault (settling 46.2 ns to at least 48 ns over the corners), the
+slipped decimal point in the trim unit (function_typical, 17.1% FS at
+tt), the trim unit at an earlier size (trim_span_down, 1.19% to 1.25% below a gain of 2 at code 31), the
+input columns of the drawn core back beside their outputs (memory,
+0.30 to 0.36 mV) and the freeze loaded on the wrong phase (206 failures of the hold
+logic bench). The sdr row's planted case, a dropped digit in one input TG,
+is not in CI (its four transients of a faulty stage took 20 minutes); run by
+hand in a patched copy it gave 54.9 dB at ss_cold (doc/design_review.rst,
+P5).
 
 The real-number model (rtl/sc_gain_stage_model.sv) takes its slew rate, time
 constant, dead time, gain error, offset, memory and noise from transistor runs
@@ -134,6 +144,7 @@ self-checking bench and reset bench run around it.
     make extract    # Magic's extraction of the core with its fingers merged
     make sim        # the sine bench at tt; prints error_pct, the main figure
     make crossings  # each block's shortest bench at four crossings, outside CI
+    make sdr_sweep  # the sdr bench at eight input frequencies at tt and ss_cold, outside CI
     make flow       # the hold logic through the stock OpenROAD flow, build/flow
     make test       # pytest, then signoff run on both configurations, whole
 
@@ -149,15 +160,13 @@ reason, in signoff/pending.
 
 ## Run time
 
-The whole CI run named above took 23 min 50 s on 8 cores. `make test` within
-it took 1428 s, of which the stage's sign-off benches took 1159 s and its
-planted faults 253 s; the core's configuration, with DRC, LVS, extraction and
-its loop bench, took under a minute. The model bench takes about 3.4
-CPU-minutes a corner, the hold flow about one minute on two threads. The
-settle deck caps its time step at 0.2 ns, which cut the planted faults from
-547 s to 253 s (the run before it, on commit 991f7fd, took 27 min 31 s) and
-moved the settling times by 0.02 to 0.035 ns. The small-signal decks run
-their clocked network for 4.5 us before they read their ties; the
+The whole CI run named above took 36 min 24 s on 8 cores. `make test` within
+it took 2182 s, of which the stage's sign-off benches took 1603 s and its
+planted faults 560 s; the core's configuration, with DRC, LVS, extraction and
+its loop bench, took under a minute. The faults run in parallel, and the
+trim span fault, whose bench runs 9.2 us of the stage at each corner, sets
+their time. The settle deck caps its time step at 0.2 ns. The small-signal
+decks run their clocked network for 4.5 us before they read their ties; the
 whole-stage decks start near the periodic state and read after 12 periods.
 
 ## Documents
