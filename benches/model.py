@@ -192,7 +192,7 @@ def model_run(folder, parameters, mode, root=ROOT):
 
 def parameters_from(capacitances, time, vout_d, phi2, noise_vrms, vdd):
     """Model parameters from the parameter run, named as in the model."""
-    edge = {number: model_fit.phase_edge(time, phi2, number * PERIOD + EDGE)
+    edge = {number: measure.phase_start(time, phi2, number * PERIOD + EDGE)
             for number in (OFFSET_SAMPLE, SMALL_SAMPLE, HIGH_SAMPLE, LARGE_SAMPLE, LOW_SAMPLE)}
     offset = model_fit.read(time, vout_d, edge[OFFSET_SAMPLE])
     high = model_fit.read(time, vout_d, edge[HIGH_SAMPLE])
@@ -255,7 +255,7 @@ def run(root=ROOT):
     quiet = dict(parameters, NOISE_VRMS=0.0)
     model_step = model_run(folder, quiet, "step", root)
     try:
-        edge = model_fit.phase_edge(time, phi2, STEP_SAMPLE * PERIOD + EDGE)
+        edge = measure.phase_start(time, phi2, STEP_SAMPLE * PERIOD + EDGE)
         agreement = model_fit.agreement(time, vout_d, edge, model_step[:, 0] * 1e-9, model_step[:, 1])
         transistor_read = model_fit.read(time, vout_d, edge)
     except measure.MeasurementError as problem:

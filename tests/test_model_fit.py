@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from scstage import model_fit
+from scstage import measure, model_fit
 from scstage.measure import MeasurementError
 
 EDGE = 50.75e-9
@@ -62,11 +62,11 @@ def test_slew_refuses_a_step_that_does_not_move():
 
 def test_phase_edge_and_read():
     time, value, phi2 = with_clock(*phase(0.0, 0.4))
-    edge = model_fit.phase_edge(time, phi2, EDGE + 0.3e-9)
+    edge = measure.phase_start(time, phi2, EDGE + 0.3e-9)
     assert edge == pytest.approx(EDGE, abs=STEP)
     assert model_fit.read(time, value, edge) == pytest.approx(0.4, abs=1e-6)
     with pytest.raises(MeasurementError):
-        model_fit.phase_edge(time, phi2, EDGE + 10e-9)
+        measure.phase_start(time, phi2, EDGE + 10e-9)
 
 
 @pytest.mark.parametrize("high, low, input_high, input_low", [(0.45, -0.44, 0.225, -0.225),

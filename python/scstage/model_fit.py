@@ -9,10 +9,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from scstage.measure import FULL_SCALE, MeasurementError, check_record, clock_threshold, crossings, interpolate
+from scstage.measure import FULL_SCALE, MeasurementError, check_record, crossings, interpolate
 
 READ_DELAY = 45e-9
-EDGE_TOLERANCE = 1e-9
 TAU_WINDOW = (1e-1, 1e-2)
 MIN_TAU_POINTS = 10
 SLEW_FRACTIONS = (0.25, 0.6)
@@ -26,19 +25,6 @@ class Slew:
     delay: float
     start: float
     final: float
-
-
-def phase_edge(time, phi2, expected):
-    """The rising edge of the bench phi2 within EDGE_TOLERANCE of expected."""
-    time, phi2 = check_record(time, phi2)
-    rises = crossings(time, phi2, clock_threshold(phi2, "phi2"))
-    if rises.size == 0:
-        raise MeasurementError("phi2 never rises in the record")
-    edge = float(rises[np.argmin(np.abs(rises - expected))])
-    if abs(edge - expected) > EDGE_TOLERANCE:
-        raise MeasurementError(f"no phi2 rising edge within {EDGE_TOLERANCE:.3g} s of {expected:.9g} s "
-                               f"(nearest at {edge:.9g} s)")
-    return edge
 
 
 def read(time, vout_d, edge, delay=READ_DELAY):
