@@ -2,9 +2,10 @@
 """Merge the parallel fingers of the extracted OTA core into multi-finger devices.
 
 Magic extracts every finger of a drawn transistor as a device of its own, so
-the core comes out with 378 MOS instances where the schematic has 41, and a
-whole-stage settle run at tt had not finished after 6.6 CPU minutes, where
-the merged netlist took 3.7. Fingers with the
+the core comes out with about ten times as many MOS instances as its
+schematic (442 against 41 when this was last counted), and a whole-stage
+settle run at tt had once not finished after 6.6 CPU minutes, where the
+merged netlist took 3.7. Fingers with the
 same model, length, finger width and nets are written as one device with
 their total width, finger count and junction areas, which is how the
 schematic writes them. Devices whose four terminals sit on one net are
