@@ -31,7 +31,7 @@ xdcap d1r vss cap_cmim w=5u l=5u $ 38 fF, rc tracks the passives, not the gates
 xdc2p pd d1r vddd vddd sg13_lv_pmos w=2u l=0.13u $ same size as xec2p so only the input slope differs
 xdc2n pd d1r vss vss sg13_lv_nmos w=1u l=0.13u $ same size as xec2n
 
-* phi1e, 40 fF
+* phi1e, about 70 fF
 xea1p pe_b pe vddd vddd sg13_lv_pmos w=1.7u l=0.13u $ fanout of three into xea2
 xea1n pe_b pe vss vss sg13_lv_nmos w=0.85u l=0.13u $ fanout of three into xea2
 xea2p phi1e pe_b vddd vddd sg13_lv_pmos w=5u l=0.13u $ about 70 fF with the 16 um top-plate switches, at the fanout of the phi1d driver

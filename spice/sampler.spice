@@ -34,7 +34,7 @@ xcfp xp bfp cap_cmim w=33.901u l=33.901u mm_ok=1 $ 1.729 pF = cs - 16.8 cu, so c
 xcfn xn bfn cap_cmim w=33.901u l=33.901u mm_ok=1 $ as xcfp
 
 * input tgs, phi1d
-xisnp vinp phi1d bsp vss sg13_lv_nmos w=32u l=0.3u ng=4 $ half the 0.9 kohm of a 16 um tg at ss_cold near vdd/2; 16 um left 0.32 mV of the previous sample at ss_cold with 1.8 pf (design failures)
+xisnp vinp phi1d bsp vss sg13_lv_nmos w=32u l=0.3u ng=4 $ half the 0.9 kohm of a 16 um tg at ss_cold near vdd/2; 16 um left 0.32 mV of the previous sample at ss_cold with 1.8 pF (design failures)
 xispp vinp phi1d_b bsp vdda sg13_lv_pmos w=64u l=0.3u ng=8 $ twice the nmos
 xifnp vinp phi1d bfp vss sg13_lv_nmos w=32u l=0.3u ng=4 $ as xisnp
 xifpp vinp phi1d_b bfp vdda sg13_lv_pmos w=64u l=0.3u ng=8 $ as xispp
