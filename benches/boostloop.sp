@@ -10,9 +10,9 @@ boostloop: loop gain of each gain-boost amplifier, Tian's probe at its cascode g
 
 * ota, boosters and cmfb as wired in ota_core, with a probe between each
 * booster output and its cascode gate
-xota xn xp voutp voutn vcmfb gcp gcn foldp foldn fref vbp vbpc vbnc ibias vdda vss ota
-xboostp foldp fref bop vbp vdda vss boost
-xboostn foldn fref bon vbp vdda vss boost
+xota xn xp voutp voutn vcmfb gcp gcn foldp foldn fref vbp vbpf vbpc vbnc ibias fast fast_b vdda vss ota
+xboostp foldp fref bop vbp vbpf vdda vss boost
+xboostn foldn fref bon vbp vbpf vdda vss boost
 xcmfb voutp voutn vcmfb vocm ibias phi1e phi1e_b phi2g phi2g_b vdda vss cmfb
 vprp gcp bop dc 0 ac 0
 vprn gcn bon dc 0 ac 0

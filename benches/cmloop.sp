@@ -11,9 +11,9 @@ cmloop: common-mode loop gain in the sampling and amplification phases, Tian's p
 * ota, boosters and cmfb as wired in ota_core, with the probe in the gate net
 * the loop closes inside ota_core, so this deck runs the schematics even
 * once ota_core is drawn
-xota xn xp voutp voutn gcm gcp gcn foldp foldn fref vbp vbpc vbnc ibias vdda vss ota
-xboostp foldp fref gcp vbp vdda vss boost
-xboostn foldn fref gcn vbp vdda vss boost
+xota xn xp voutp voutn gcm gcp gcn foldp foldn fref vbp vbpf vbpc vbnc ibias fast fast_b vdda vss ota
+xboostp foldp fref gcp vbp vbpf vdda vss boost
+xboostn foldn fref gcn vbp vbpf vdda vss boost
 xcmfb voutp voutn vcmfb vocm ibias phi1e phi1e_b phi2g phi2g_b vdda vss cmfb
 vprb gcm vcmfb dc 0 ac 0
 iprb 0 gcm dc 0 ac 0

@@ -14,8 +14,12 @@ vphi1b phi1_b 0 {vdd}
 vphi2 phi2 0 {vdd}
 vphi2b phi2_b 0 0
 
+* 10 MS/s bias
+vfast fast 0 0
+vfastb fast_b 0 {vdd}
+
 * core with a probe in each input; xp feeds the inverting input for voutp
-xcore gxn gxp voutp voutn vbp vbpc vbnc ibias vocm phi1 phi1_b phi2 phi2_b vdda vss ota_core
+xcore gxn gxp voutp voutn vbp vbpc vbnc ibias vocm phi1 phi1_b phi2 phi2_b fast fast_b vdda vss ota_core
 vprp gxp xp dc 0 ac 0
 vprn gxn xn dc 0 ac 0 180
 iprp 0 gxp dc 0 ac 0

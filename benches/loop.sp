@@ -6,7 +6,7 @@ loop: differential loop gain of the amplification-phase network, Tian's probe at
 .options method=gear reltol=1e-4
 
 * ota with a probe in each input; xp feeds the inverting input for voutp
-xcore gxn gxp voutp voutn vbp vbpc vbnc ibias vocm phi1e phi1e_b phi2g phi2g_b vdda vss ota_core
+xcore gxn gxp voutp voutn vbp vbpc vbnc ibias vocm phi1e phi1e_b phi2g phi2g_b fast fast_b vdda vss ota_core
 vprp gxp xp dc 0 ac 0
 vprn gxn xn dc 0 ac 0 180
 iprp 0 gxp dc 0 ac 0

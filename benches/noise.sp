@@ -6,7 +6,7 @@ noise: input-referred differential sampled noise, .noise of the sampling and amp
 .options method=gear reltol=1e-4
 .options sparse
 
-xcore xn xp voutp voutn vbp vbpc vbnc ibias vocm phi1e phi1e_b phi2g phi2g_b vdda vss ota_core
+xcore xn xp voutp voutn vbp vbpc vbnc ibias vocm phi1e phi1e_b phi2g phi2g_b fast fast_b vdda vss ota_core
 
 * cmfb gate tie
 rtcm xcore.vcmfb tcm 1g noisy=0

@@ -350,7 +350,7 @@ loop = f"""loop: differential loop gain of the amplification-phase network, Tian
 .options method=gear reltol=1e-4
 
 * ota with a probe in each input; xp feeds the inverting input for voutp
-xcore gxn gxp voutp voutn vbp vbpc vbnc ibias vocm phi1e phi1e_b phi2g phi2g_b vdda vss ota_core
+xcore gxn gxp voutp voutn vbp vbpc vbnc ibias vocm phi1e phi1e_b phi2g phi2g_b fast fast_b vdda vss ota_core
 vprp gxp xp dc 0 ac 0
 vprn gxn xn dc 0 ac 0 180
 iprp 0 gxp dc 0 ac 0
@@ -406,9 +406,9 @@ cmloop = f"""cmloop: common-mode loop gain in the sampling and amplification pha
 * ota, boosters and cmfb as wired in ota_core, with the probe in the gate net
 * the loop closes inside ota_core, so this deck runs the schematics even
 * once ota_core is drawn
-xota xn xp voutp voutn gcm gcp gcn foldp foldn fref vbp vbpc vbnc ibias vdda vss ota
-xboostp foldp fref gcp vbp vdda vss boost
-xboostn foldn fref gcn vbp vdda vss boost
+xota xn xp voutp voutn gcm gcp gcn foldp foldn fref vbp vbpf vbpc vbnc ibias fast fast_b vdda vss ota
+xboostp foldp fref gcp vbp vbpf vdda vss boost
+xboostn foldn fref gcn vbp vbpf vdda vss boost
 xcmfb voutp voutn vcmfb vocm ibias phi1e phi1e_b phi2g phi2g_b vdda vss cmfb
 vprb gcm vcmfb dc 0 ac 0
 iprb 0 gcm dc 0 ac 0
@@ -450,9 +450,9 @@ boostloop = f"""boostloop: loop gain of each gain-boost amplifier, Tian's probe 
 
 * ota, boosters and cmfb as wired in ota_core, with a probe between each
 * booster output and its cascode gate
-xota xn xp voutp voutn vcmfb gcp gcn foldp foldn fref vbp vbpc vbnc ibias vdda vss ota
-xboostp foldp fref bop vbp vdda vss boost
-xboostn foldn fref bon vbp vdda vss boost
+xota xn xp voutp voutn vcmfb gcp gcn foldp foldn fref vbp vbpf vbpc vbnc ibias fast fast_b vdda vss ota
+xboostp foldp fref bop vbp vbpf vdda vss boost
+xboostn foldn fref bon vbp vbpf vdda vss boost
 xcmfb voutp voutn vcmfb vocm ibias phi1e phi1e_b phi2g phi2g_b vdda vss cmfb
 vprp gcp bop dc 0 ac 0
 vprn gcn bon dc 0 ac 0
@@ -488,7 +488,7 @@ noise = f"""noise: input-referred differential sampled noise, .noise of the samp
 .options method=gear reltol=1e-4
 .options sparse
 
-xcore xn xp voutp voutn vbp vbpc vbnc ibias vocm phi1e phi1e_b phi2g phi2g_b vdda vss ota_core
+xcore xn xp voutp voutn vbp vbpc vbnc ibias vocm phi1e phi1e_b phi2g phi2g_b fast fast_b vdda vss ota_core
 
 {ties(gate)}
 
@@ -623,8 +623,12 @@ vphi1b phi1_b 0 {{vdd}}
 vphi2 phi2 0 {{vdd}}
 vphi2b phi2_b 0 0
 
+* 10 MS/s bias
+vfast fast 0 0
+vfastb fast_b 0 {{vdd}}
+
 * core with a probe in each input; xp feeds the inverting input for voutp
-xcore gxn gxp voutp voutn vbp vbpc vbnc ibias vocm phi1 phi1_b phi2 phi2_b vdda vss ota_core
+xcore gxn gxp voutp voutn vbp vbpc vbnc ibias vocm phi1 phi1_b phi2 phi2_b fast fast_b vdda vss ota_core
 vprp gxp xp dc 0 ac 0
 vprn gxn xn dc 0 ac 0 180
 iprp 0 gxp dc 0 ac 0

@@ -18,6 +18,11 @@ cinn vinn 0 {csource}
 
 ib vdda ibias 20u
 
+* fast pin and its complement, static at the deck's mode
+.param fast=0
+vfast fast 0 {fast*vdd}
+vfastb fast_b 0 {(1-fast)*vdd}
+
 * gated phases through 50 ohm, phi1d 0.3 ns after phi1e
 * the clocked run starts in the sampling phase, where only the cmfb gate
 * floats, so its op converges. dc values equal the time-zero values, and the

@@ -33,8 +33,15 @@ rp2 p2s phi2 50
 
 ib vdda ibias 20u
 
+* fast pin, static at the deck's mode; the mode-change bench sets the two
+* times at which it flips and flips back, which otherwise lie past every run
+.param fast=0 fast_flip=1 fast_back=2
+vfast fastd 0 pwl(0 {fast*vdd} {fast_flip} {fast*vdd} {fast_flip+1n} {(1-fast)*vdd}
++ {fast_back} {(1-fast)*vdd} {fast_back+1n} {fast*vdd})
+rfast fastd fast 1k
+
 xdut vinp vinn voutp voutn phi1 phi2 hold_req rst_n held ibias
-+ trim4 trim3 trim2 trim1 trim0 vdda vddd vss sc_gain_stage
++ trim4 trim3 trim2 trim1 trim0 fast vdda vddd vss sc_gain_stage
 
 * sar dac stand-in, 2 pF a side
 xclp voutp vss cap_cmim w=36.5u l=36.5u mm_ok=1

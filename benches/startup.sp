@@ -33,12 +33,13 @@ vhold hold_req 0 0
 ib vdda ibias 20u
 
 xdut vinp vinn voutp voutn phi1 phi2 hold_req rst_n held ibias
-+ trim4 trim3 trim2 trim1 trim0 vdda vddd vss sc_gain_stage
++ trim4 trim3 trim2 trim1 trim0 fast vdda vddd vss sc_gain_stage
 btrim4 trim4 0 v=v(vddd)
 vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
+vfast fast 0 0
 
 xclp voutp vss cap_cmim w=36.5u l=36.5u mm_ok=1
 xcln voutn vss cap_cmim w=36.5u l=36.5u mm_ok=1

@@ -1,9 +1,12 @@
 * gain-boost amplifier of one nmos cascode gate, pmos input for the low fold node
-.subckt boost fold ref out vbp vdda vss
+.subckt boost fold ref out vbp vbpf vdda vss
 
 * tail
 xbt tail vbp vdda vdda sg13_lv_pmos w=80u l=0.6u ng=8
 * 80 uA, 4x the reference
+xbtf tail vbpf vdda vdda sg13_lv_pmos w=64u l=0.6u ng=8
+* fast section at the ota's ratio, so the boost keeps its bandwidth above
+* the faster main loop
 
 * input pair
 xbr diode ref tail vdda sg13_lv_pmos w=16u l=1u ng=2

@@ -1,5 +1,5 @@
 * folded-cascode ota, pmos input, load-compensated, gain-boosted nmos cascodes
-.subckt ota inp inn outp outn vcmfb gcp gcn foldp foldn fref vbp vbpc vbnc vbn vdda vss
+.subckt ota inp inn outp outn vcmfb gcp gcn foldp foldn fref vbp vbpf vbpc vbnc vbn fast fast_b vdda vss
 
 * every mirrored device has an even finger count, because the kit's odd-ng
 * branch gives about 30% less current at the same geometry
@@ -7,6 +7,9 @@
 * tail
 xtail tail vbp vdda vdda sg13_lv_pmos w=300u l=0.6u ng=30
 * 300 uA, 15x the pmos reference at 1 uA/um
+xtailf tail vbpf vdda vdda sg13_lv_pmos w=240u l=0.6u ng=24
+* fast section, 0.8 of each device it sits beside, so 1.8x in fast mode at
+* the same current density and vdsat
 
 * input pair
 xinp foldn inp tail vdda sg13_lv_pmos w=120u l=0.16u ng=24
@@ -19,6 +22,12 @@ xsfp foldp vbn vss vss sg13_lv_nmos w=220u l=2u ng=22
 xscp foldp vcmfb vss vss sg13_lv_nmos w=100u l=2u ng=10
 xsfn foldn vbn vss vss sg13_lv_nmos w=220u l=2u ng=22
 xscn foldn vcmfb vss vss sg13_lv_nmos w=100u l=2u ng=10
+xsffp foldp vbnf vss vss sg13_lv_nmos w=176u l=2u ng=16
+xscfp foldp vcmf vss vss sg13_lv_nmos w=80u l=2u ng=8
+xsffn foldn vbnf vss vss sg13_lv_nmos w=176u l=2u ng=16
+xscfn foldn vcmf vss vss sg13_lv_nmos w=80u l=2u ng=8
+* fast sections at 0.8, the cm-controlled part too, so the cmfb keeps its
+* share of the sink current in both modes
 * 320 uA a side, 1.07x the tail; no more, because the sinks' and sources'
 * noise grows with their current against the same input pair gm. the tail's
 * own vds lifts it to about 325 uA, so at full slew one nmos cascode nearly
@@ -38,6 +47,9 @@ xncn outn gcn foldn vss sg13_lv_nmos w=240u l=0.5u ng=24
 xplp srcp vbp vdda vdda sg13_lv_pmos w=160u l=0.6u ng=16
 xpln srcn vbp vdda vdda sg13_lv_pmos w=160u l=0.6u ng=16
 * 160 uA, 8x the reference; l=0.6 to match it
+xplfp srcp vbpf vdda vdda sg13_lv_pmos w=128u l=0.6u ng=16
+xplfn srcn vbpf vdda vdda sg13_lv_pmos w=128u l=0.6u ng=16
+* fast sections at 0.8
 
 * pmos cascodes
 xpcp outp vbpc srcp vdda sg13_lv_pmos w=640u l=1u ng=64
@@ -54,4 +66,18 @@ xrs fref vbn vss vss sg13_lv_nmos w=10u l=2u ng=2
 * bias puts its own cascode drain, near 0.2 V. at 0.3 V the nmos cascodes left
 * saturation at the low output swing, and the boost then settled at its own
 * slow pole, an 8 ns tail at ss_hot
+
+* gate lines of the fast sections, each at its bias line when fast is high
+* and at its rail when low
+xfpn vbpf fast vbp vss sg13_lv_nmos w=2u l=0.13u
+xfpp vbpf fast_b vbp vdda sg13_lv_pmos w=4u l=0.13u
+xfpu vbpf fast vdda vdda sg13_lv_pmos w=2u l=0.13u
+xfnn vbnf fast vbn vss sg13_lv_nmos w=2u l=0.13u
+xfnp vbnf fast_b vbn vdda sg13_lv_pmos w=4u l=0.13u
+xfnd vbnf fast_b vss vss sg13_lv_nmos w=2u l=0.13u
+xfcn vcmf fast vcmfb vss sg13_lv_nmos w=2u l=0.5u
+xfcp vcmf fast_b vcmfb vdda sg13_lv_pmos w=4u l=0.5u
+xfcd vcmf fast_b vss vss sg13_lv_nmos w=2u l=0.5u
+* the cmfb gate floats between refreshes, so its switches are long to keep
+* their leakage below that of the cmfb's own switches
 .ends ota

@@ -1,5 +1,5 @@
 * gated and delayed sampling phases with complements
-.subckt phase_gen phi1 phi2 freeze phi1e phi1e_b phi1d phi1d_b phi2g phi2g_b vddd vss
+.subckt phase_gen phi1 phi2 freeze fast phi1e phi1e_b phi1d phi1d_b phi2g phi2g_b fast_b vddd vss
 
 * phi1 input
 xi1p phi1_b phi1 vddd vddd sg13_lv_pmos w=1u l=0.13u $ small load on the 50 ohm bench line
@@ -66,4 +66,8 @@ xgtn g0b vddd g0t vss sg13_lv_nmos w=1.3u l=0.13u $ always on, stands in for xga
 xgtp g0b vss g0t vddd sg13_lv_pmos w=2.6u l=0.13u $ always on, stands in for xga1
 xgb1p phi2g g0t vddd vddd sg13_lv_pmos w=8u l=0.13u $ sized for 150 fF, carries about 40 fF with the wire; 0.13 ns edges at ss_cold
 xgb1n phi2g g0t vss vss sg13_lv_nmos w=4u l=0.13u $ sized for 150 fF, carries about 40 fF with the wire; 0.13 ns edges at ss_cold
+
+* fast pin, complement for the gate lines of the fast sections
+xfip fast_b fast vddd vddd sg13_lv_pmos w=1u l=0.13u $ static pin, a minimum inverter
+xfin fast_b fast vss vss sg13_lv_nmos w=0.5u l=0.13u $ static pin, a minimum inverter
 .ends phase_gen
