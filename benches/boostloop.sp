@@ -9,8 +9,9 @@ boostloop: loop gain of each gain-boost amplifier, Tian's probe at its cascode g
 .options method=gear reltol=1e-4
 
 * ota, boosters and cmfb as wired in ota_core, with a probe between each
-* booster output and its cascode gate
-xota xn xp voutp voutn vcmfb gcp gcn foldp foldn fref vbp vbpf vbpc vbnc ibias fast fast_b vdda vss ota
+* booster output and its cascode gate, and the loop bench's probe in each
+* ota input for the main loop's crossover
+xota gxn gxp voutp voutn vcmfb gcp gcn foldp foldn fref vbp vbpf vbpc vbnc ibias fast fast_b vdda vss ota
 xboostp foldp fref bop vbp vbpf vdda vss boost
 xboostn foldn fref bon vbp vbpf vdda vss boost
 xcmfb voutp voutn vcmfb vocm ibias phi1e phi1e_b phi2g phi2g_b vdda vss cmfb
@@ -18,6 +19,10 @@ vprp gcp bop dc 0 ac 0
 vprn gcn bon dc 0 ac 0
 iprp 0 gcp dc 0 ac 0
 iprn 0 gcn dc 0 ac 0
+vmlp gxp xp dc 0 ac 0
+vmln gxn xn dc 0 ac 0 180
+imlp 0 gxp dc 0 ac 0
+imln 0 gxn dc 0 ac 0 180
 
 * cmfb gate tie
 rtcm vcmfb tcm 1g noisy=0
@@ -29,7 +34,7 @@ rfbp voutp xp 10g noisy=0
 rfbn voutn xn 10g noisy=0
 
 .control
-save vdda voutp voutn xp xn xsamp.bsp xsamp.bsn xsamp.xsh.gate xsamp.xfp.gate xsamp.xfn.gate vcmfb ibias gcp gcn vprp#branch vprn#branch
+save vdda voutp voutn xp xn xsamp.bsp xsamp.bsn xsamp.xsh.gate xsamp.xfp.gate xsamp.xfn.gate vcmfb ibias gcp gcn vprp#branch vprn#branch gxp gxn vmlp#branch vmln#branch
 
 * gate tie offset from the sink bias, so the outputs start near their common mode
 op
@@ -191,5 +196,30 @@ let v2 = gcn
 let i2 = vprn#branch
 wrdata loop_n.dat i1 v1 i2 v2
 alter iprn acmag = 0
+
+* main loop, both boosters closed
+* run 1, voltage injection
+alter imlp acmag = 0
+alter imln acmag = 0
+alter vmlp acmag = 1
+alter vmln acmag = 1
+ac dec 20 1k 10g
+set run1 = $curplot
+
+* run 2, current injection
+alter vmlp acmag = 0
+alter vmln acmag = 0
+alter imlp acmag = 1
+alter imln acmag = 1
+ac dec 20 1k 10g
+
+* differential half of each run
+let v1 = ({$run1}.gxp - {$run1}.gxn)/2
+let i1 = ({$run1}.vmlp#branch - {$run1}.vmln#branch)/2
+let v2 = (gxp - gxn)/2
+let i2 = (vmlp#branch - vmln#branch)/2
+set wr_vecnames
+set wr_singlescale
+wrdata loop.dat i1 v1 i2 v2
 .endc
 .end

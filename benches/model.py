@@ -2,7 +2,9 @@
 """Model command bench: the real-number model's parameters from transistor runs, then model against transistors.
 
 signoff runs it from the project root once for each corner, with
-SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set.
+SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set. With the
+argument fast it fits the fast mode's parameters at 20 MS/s and checks the
+agreement there; the noise and the SNDR are the 10 MS/s run's alone.
 """
 
 import re
@@ -17,12 +19,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from scstage import measure, model_fit, trim  # noqa: E402
-from scstage.runs import (PERIOD, BenchError, environment_path, periodic_drift, prepare, pwl,  # noqa: E402
-                          run_deck, simulate, stage_head, supply)
+from scstage.runs import (PERIOD, PERIOD_FAST, BenchError, environment_path, periodic_drift,  # noqa: E402
+                          prepare, pwl, run_deck, simulate, stage_head, supply)
 from scstage.wrdata import DataError, column  # noqa: E402
 
-EDGE = 50.75e-9
-CHANGE = 25e-9
 LEVEL_EDGE = 1e-9
 TIME_STEP = 0.05e-9
 # 0.2 ns steps gave the parameters of 0.05 ns steps to four digits at tt, in half the time
@@ -53,6 +53,25 @@ CAPACITORS = (("cs", "spice/sampler.spice", "xcsp"),
 CAPACITOR_FREQUENCY = 1e6
 NOISE_DECK = "benches/noise.sp"
 MODEL_SOURCES = ("benches/model_tb.sv", "rtl/sc_gain_stage_model.sv", "rtl/hold_ctrl.sv")
+
+# the fast mode's names of the fitted parameters in the model
+FAST_NAMES = {"GAIN_ERROR": "GAIN_ERROR_FAST", "OFFSET_V": "OFFSET_FAST_V", "MEMORY": "MEMORY_FAST",
+              "DELAY_NS": "DELAY_FAST_NS", "SLEW_V_PER_NS": "SLEW_FAST_V_PER_NS", "TAU_NS": "TAU_FAST_NS"}
+
+
+class Rate:
+    """Clocking of the runs: the period, the bench phi2 edge after each period's
+    start, the input change before it, and the model's read instants."""
+
+    def __init__(self, fast):
+        self.fast = fast
+        self.period = PERIOD_FAST if fast else PERIOD
+        self.edge = self.period / 2 + 0.75e-9
+        self.change = self.period / 4
+        self.timing = model_fit.TWENTY if fast else model_fit.TEN
+
+
+SLOW = Rate(False)
 
 
 def capacitor_size(path, instance):
@@ -103,24 +122,24 @@ def capacitors(folder, header):
     return values, seconds
 
 
-def level_wave(levels):
+def level_wave(levels, rate=SLOW):
     """Differential input, changed in the amplification phase before the sample that takes it."""
     points = [(0.0, levels[0])]
     for number in range(1, len(levels)):
         if levels[number] != levels[number - 1]:
-            change = number * PERIOD - CHANGE
+            change = number * rate.period - rate.change
             points += [(change, levels[number - 1]), (change + LEVEL_EDGE, levels[number])]
-    points.append((len(levels) * PERIOD, levels[-1]))
+    points.append((len(levels) * rate.period, levels[-1]))
     return pwl(points)
 
 
-def stage_deck(title, levels, data_file, header, netlist, fixture, root=ROOT):
-    stop = len(levels) * PERIOD
+def stage_deck(title, levels, data_file, header, netlist, fixture, root=ROOT, rate=SLOW):
+    stop = len(levels) * rate.period
     bits = trim.code_bits(CODE)
     lines = [
-        *stage_head(title, header, netlist, fixture, root),
+        *stage_head(title, header, netlist, fixture, root, rate.fast),
         "",
-        f"vsig sd 0 {level_wave(levels)}",
+        f"vsig sd 0 {level_wave(levels, rate)}",
         "vhold hold_req 0 0",
         "vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})",
         *(f"v{name} {name} 0 {'{vdd}' if bit else '0'}"
@@ -138,8 +157,8 @@ def stage_deck(title, levels, data_file, header, netlist, fixture, root=ROOT):
     return "\n".join(lines) + "\n", stop
 
 
-def stage_run(folder, name, title, levels, header, netlist, fixture):
-    text, stop = stage_deck(title, levels, f"{name}.dat", header, netlist, fixture)
+def stage_run(folder, name, title, levels, header, netlist, fixture, rate=SLOW):
+    text, stop = stage_deck(title, levels, f"{name}.dat", header, netlist, fixture, rate=rate)
     record, seconds = simulate(folder, name, text, stop)
     source = folder / f"{name}.dat"
     try:
@@ -148,7 +167,7 @@ def stage_run(folder, name, title, levels, header, netlist, fixture):
         phi2 = column(record, "v(p2)", source)
     except DataError as problem:
         raise BenchError(f"{source}: {problem}") from None
-    moved = periodic_drift(time, vout_d, source)
+    moved = periodic_drift(time, vout_d, source, rate.period)
     return time, vout_d, phi2, moved, seconds
 
 
@@ -190,23 +209,24 @@ def model_run(folder, parameters, mode, root=ROOT):
     return values
 
 
-def parameters_from(capacitances, time, vout_d, phi2, noise_vrms, vdd):
+def parameters_from(capacitances, time, vout_d, phi2, noise_vrms, vdd, rate=SLOW):
     """Model parameters from the parameter run, named as in the model."""
-    edge = {number: measure.phase_start(time, phi2, number * PERIOD + EDGE)
+    edge = {number: measure.phase_start(time, phi2, number * rate.period + rate.edge)
             for number in (OFFSET_SAMPLE, SMALL_SAMPLE, HIGH_SAMPLE, LARGE_SAMPLE, LOW_SAMPLE)}
-    offset = model_fit.read(time, vout_d, edge[OFFSET_SAMPLE])
-    high = model_fit.read(time, vout_d, edge[HIGH_SAMPLE])
-    low = model_fit.read(time, vout_d, edge[LOW_SAMPLE])
+    delay = rate.timing.read_delay
+    offset = model_fit.read(time, vout_d, edge[OFFSET_SAMPLE], delay)
+    high = model_fit.read(time, vout_d, edge[HIGH_SAMPLE], delay)
+    low = model_fit.read(time, vout_d, edge[LOW_SAMPLE], delay)
     gain = model_fit.closed_loop_gain(high, low, PARAMETER_LEVELS[HIGH_SAMPLE], PARAMETER_LEVELS[LOW_SAMPLE])
 
     cs_over_cu = capacitances["cs"] / capacitances["cu"]
     cf_main_over_cu = capacitances["cf_main"] / capacitances["cu"]
     ideal = 1 + cs_over_cu / (cf_main_over_cu + CODE)
 
-    memory = model_fit.memory(model_fit.read(time, vout_d, edge[LARGE_SAMPLE]), high, low)
-    small = model_fit.read(time, vout_d, edge[SMALL_SAMPLE]) - offset
-    tau = model_fit.time_constant(time, vout_d, edge[SMALL_SAMPLE], small)
-    large = model_fit.slew(time, vout_d, edge[LARGE_SAMPLE], high)
+    memory = model_fit.memory(model_fit.read(time, vout_d, edge[LARGE_SAMPLE], delay), high, low)
+    small = model_fit.read(time, vout_d, edge[SMALL_SAMPLE], delay) - offset
+    tau = model_fit.time_constant(time, vout_d, edge[SMALL_SAMPLE], small, timing=rate.timing)
+    large = model_fit.slew(time, vout_d, edge[LARGE_SAMPLE], high, timing=rate.timing)
     return {
         "VDDA_V": vdd,
         "CS_OVER_CU": cs_over_cu,
@@ -223,7 +243,27 @@ def parameters_from(capacitances, time, vout_d, phi2, noise_vrms, vdd):
     }
 
 
-def run(root=ROOT):
+def agreement_run(folder, parameters, header, netlist, fixture, rate, root=ROOT):
+    """The settle step on the transistors and on the quiet model; returns the agreement, reads, drift and CPU s."""
+    time, vout_d, phi2, moved, seconds = stage_run(
+        folder, "step", "model agreement: the settle step on the transistors",
+        STEP_LEVELS, header, netlist, fixture, rate)
+    quiet = dict(parameters, NOISE_VRMS=0.0)
+    if rate.fast:
+        quiet = {FAST_NAMES.get(name, name): value for name, value in quiet.items()}
+        quiet["FAST"] = 1
+    model_step = model_run(folder, quiet, "step", root)
+    try:
+        edge = measure.phase_start(time, phi2, STEP_SAMPLE * rate.period + rate.edge)
+        agreement = model_fit.agreement(time, vout_d, edge, model_step[:, 0] * 1e-9, model_step[:, 1], rate.timing)
+        transistor_read = model_fit.read(time, vout_d, edge, rate.timing.read_delay)
+    except measure.MeasurementError as problem:
+        raise BenchError(f"{folder / 'step.dat'}: {problem}") from None
+    model_read = float(np.interp(rate.timing.read_delay * 1e9, model_step[:, 0], model_step[:, 1]))
+    return agreement, transistor_read, model_read, moved, seconds
+
+
+def run(rate=SLOW, root=ROOT):
     folder = environment_path("SIGNOFF_DIR")
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
@@ -235,32 +275,40 @@ def run(root=ROOT):
     cpu += seconds
     time, vout_d, phi2, moved, seconds = stage_run(
         folder, "parameters", "model parameters: offset, small step, dc levels and large step",
-        PARAMETER_LEVELS, header, netlist, fixture)
+        PARAMETER_LEVELS, header, netlist, fixture, rate)
     cpu += seconds
-    noise_vrms, seconds = noise(folder, header, netlist, root)
-    cpu += seconds
+    noise_vrms = 0.0
+    if not rate.fast:
+        noise_vrms, seconds = noise(folder, header, netlist, root)
+        cpu += seconds
     try:
-        parameters = parameters_from(capacitances, time, vout_d, phi2, noise_vrms, vdd)
+        parameters = parameters_from(capacitances, time, vout_d, phi2, noise_vrms, vdd, rate)
     except measure.MeasurementError as problem:
         raise BenchError(f"{folder / 'parameters.dat'}: {problem}") from None
     (folder / "model_parameters.txt").write_text(
         "".join(f"{name} = {value!r}\n" for name, value in parameters.items()))
 
     # agreement: model noise off, offset as measured on the nominal transistors
-    time, vout_d, phi2, step_moved, seconds = stage_run(
-        folder, "step", "model agreement: the settle step on the transistors",
-        STEP_LEVELS, header, netlist, fixture)
+    agreement, transistor_read, model_read, step_moved, seconds = agreement_run(
+        folder, parameters, header, netlist, fixture, rate, root)
     cpu += seconds
     moved = max(moved, step_moved)
-    quiet = dict(parameters, NOISE_VRMS=0.0)
-    model_step = model_run(folder, quiet, "step", root)
-    try:
-        edge = measure.phase_start(time, phi2, STEP_SAMPLE * PERIOD + EDGE)
-        agreement = model_fit.agreement(time, vout_d, edge, model_step[:, 0] * 1e-9, model_step[:, 1])
-        transistor_read = model_fit.read(time, vout_d, edge)
-    except measure.MeasurementError as problem:
-        raise BenchError(f"{folder / 'step.dat'}: {problem}") from None
-    model_read = float(np.interp(model_fit.READ_DELAY * 1e9, model_step[:, 0], model_step[:, 1]))
+
+    notes = [f"note: {name} = {value:.6g}" for name, value in parameters.items()]
+    read_ns = rate.timing.read_delay * 1e9
+    notes += [f"note: output at {read_ns:g} ns, transistors {transistor_read:.6f} V, model {model_read:.6f} V",
+              f"note: {cpu:.1f} CPU s of ngspice"]
+    lines = notes + [
+        f"drift_uv = {moved * 1e6:.6g}",
+        f"slew_v_per_ns = {parameters['SLEW_V_PER_NS']:.6g}",
+        f"tau_ns = {parameters['TAU_NS']:.6g}",
+        f"gain_error_pct = {parameters['GAIN_ERROR'] * 100:.6g}",
+        f"offset_mv = {parameters['OFFSET_V'] * 1e3:.6g}",
+        f"memory_ppm = {parameters['MEMORY'] * 1e6:.6g}",
+        f"agreement_pct = {agreement:.6g}",
+    ]
+    if rate.fast:
+        return lines
 
     # sndr: noise on
     sine = model_run(folder, dict(parameters, SINE_CYCLES=SINE_CYCLES, SINE_SAMPLES=SINE_SAMPLES,
@@ -269,26 +317,15 @@ def run(root=ROOT):
         sndr = model_fit.sndr(sine[:, 0], SINE_CYCLES)
     except measure.MeasurementError as problem:
         raise BenchError(f"model_sine.txt: {problem}") from None
-
-    notes = [f"note: {name} = {value:.6g}" for name, value in parameters.items()]
-    notes += [f"note: output at 45 ns, transistors {transistor_read:.6f} V, model {model_read:.6f} V",
-              f"note: {cpu:.1f} CPU s of ngspice"]
-    return notes + [
-        f"drift_uv = {moved * 1e6:.6g}",
-        f"slew_v_per_ns = {parameters['SLEW_V_PER_NS']:.6g}",
-        f"tau_ns = {parameters['TAU_NS']:.6g}",
-        f"gain_error_pct = {parameters['GAIN_ERROR'] * 100:.6g}",
-        f"offset_mv = {parameters['OFFSET_V'] * 1e3:.6g}",
-        f"memory_ppm = {parameters['MEMORY'] * 1e6:.6g}",
-        f"noise_uvrms = {noise_vrms * 1e6:.6g}",
-        f"agreement_pct = {agreement:.6g}",
-        f"sndr_db = {sndr:.6g}",
-    ]
+    return lines + [f"noise_uvrms = {noise_vrms * 1e6:.6g}", f"sndr_db = {sndr:.6g}"]
 
 
-def main():
+def main(arguments):
+    if arguments not in ([], ["fast"]):
+        print("usage: model.py [fast]", file=sys.stderr)
+        return 2
     try:
-        lines = run()
+        lines = run(Rate(arguments == ["fast"]))
     except BenchError as problem:
         print(f"model bench failed: {problem}", file=sys.stderr)
         return 1
@@ -297,4 +334,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -2,6 +2,7 @@
 
 // +step: the settle bench's step, written every 0.05 ns through the amplification phase
 // +sine: a coherent sine, written at the read instant of every sample
+// FAST = 1 runs the model in fast mode at 20 MS/s
 module model_tb;
 
     parameter real VDDA_V = 1.2;
@@ -13,6 +14,13 @@ module model_tb;
     parameter real DELAY_NS = 1.0;
     parameter real SLEW_V_PER_NS = 0.1;
     parameter real TAU_NS = 3.0;
+    parameter real GAIN_ERROR_FAST = 0.0;
+    parameter real OFFSET_FAST_V = 0.0;
+    parameter real MEMORY_FAST = 0.0;
+    parameter real DELAY_FAST_NS = 1.0;
+    parameter real SLEW_FAST_V_PER_NS = 0.2;
+    parameter real TAU_FAST_NS = 1.5;
+    parameter integer FAST = 0;
     parameter real NOISE_VRMS = 0.0;
     parameter integer NOISE_SEED = 1;
     parameter real DROOP_V_PER_US = 0.0;
@@ -29,8 +37,11 @@ module model_tb;
     parameter real SINE_AMPLITUDE_V = 0.178;
     parameter integer SINE_SKIP = 4;
 
-    localparam real PERIOD_NS = 100.0;
-    localparam real READ_NS = 45.0;
+    // period and the sar's read instant after the phi2 edge
+    localparam real PERIOD_NS = FAST ? 50.0 : 100.0;
+    localparam real READ_NS = FAST ? 22.5 : 45.0;
+    localparam real PHASE_NS = PERIOD_NS / 2.0 - 2.0;
+    localparam real EDGE_NS = PERIOD_NS / 2.0 + 0.75;
 
     logic phi1 = 1'b0;
     logic phi2 = 1'b0;
@@ -54,6 +65,12 @@ module model_tb;
         .DELAY_NS(DELAY_NS),
         .SLEW_V_PER_NS(SLEW_V_PER_NS),
         .TAU_NS(TAU_NS),
+        .GAIN_ERROR_FAST(GAIN_ERROR_FAST),
+        .OFFSET_FAST_V(OFFSET_FAST_V),
+        .MEMORY_FAST(MEMORY_FAST),
+        .DELAY_FAST_NS(DELAY_FAST_NS),
+        .SLEW_FAST_V_PER_NS(SLEW_FAST_V_PER_NS),
+        .TAU_FAST_NS(TAU_FAST_NS),
         .NOISE_VRMS(NOISE_VRMS),
         .NOISE_SEED(NOISE_SEED),
         .DROOP_V_PER_US(DROOP_V_PER_US)
@@ -67,17 +84,18 @@ module model_tb;
         .hold_req(hold_req),
         .rst_n(rst_n),
         .trim(CODE[4:0]),
+        .fast(FAST != 0),
         .held(held)
     );
 
-    // bench phases at their 50% points, 48 ns high, 2 ns gaps
+    // bench phases at their 50% points, 2 ns gaps
     initial begin
         #0.75;
         forever begin
             phi1 = 1'b1;
-            #48 phi1 = 1'b0;
+            #(PHASE_NS) phi1 = 1'b0;
             #2  phi2 = 1'b1;
-            #48 phi2 = 1'b0;
+            #(PHASE_NS) phi2 = 1'b0;
             #2;
         end
     end
@@ -92,9 +110,9 @@ module model_tb;
             out = $fopen("model_step.txt", "w");
             vin_v = STEP_FROM_V;
             #((STEP_SAMPLE - 0.25) * PERIOD_NS) vin_v = STEP_TO_V;
-            #(0.25 * PERIOD_NS + 50.75);
-            repeat (961) begin
-                $fwrite(out, "%.6f %.9e\n", $realtime - (STEP_SAMPLE * PERIOD_NS + 50.75), voutp - voutn);
+            #(0.25 * PERIOD_NS + EDGE_NS);
+            repeat ($rtoi(PHASE_NS / 0.05) + 1) begin
+                $fwrite(out, "%.6f %.9e\n", $realtime - (STEP_SAMPLE * PERIOD_NS + EDGE_NS), voutp - voutn);
                 #0.05;
             end
             $fclose(out);
@@ -109,7 +127,7 @@ module model_tb;
                     #0.05;
                 end
                 begin
-                    #(SINE_SKIP * PERIOD_NS + 50.75 + READ_NS);
+                    #(SINE_SKIP * PERIOD_NS + EDGE_NS + READ_NS);
                     repeat (SINE_SAMPLES) begin
                         $fwrite(out, "%.9e\n", voutp - voutn);
                         #(PERIOD_NS);

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures from the wrdata file that a deck leaves in $SIGNOFF_DIR.
 
-Usage: python3 benches/post.py sine|settle|settle_held|loop|cmloop|boostloop|hold|memory|sdr
+Usage: python3 benches/post.py sine|sine20|settle|settle_held|loop|cmloop|boostloop|hold|memory|sdr
 """
 
 import os
@@ -23,12 +23,12 @@ MEMORY_SETTLED_SAMPLE = 16
 MIN_SOURCE_SDR_DB = 90
 
 
-def post_sine(folder):
+def post_sine(folder, read_delay=measure.READ_DELAY):
     path = folder / "sine.dat"
     data = read_wrdata(path)
     time = column(data, "time", path)
     phi1, phi2 = column(data, "phi1", path), column(data, "phi2", path)
-    sample_times, read_times = measure.sample_instants(time, phi1, phi2)
+    sample_times, read_times = measure.sample_instants(time, phi1, phi2, read_delay=read_delay)
     if sample_times.size < MIN_SINE_SAMPLES:
         raise measure.MeasurementError(
             f"{path}: {sample_times.size} samples after start-up, fewer than {MIN_SINE_SAMPLES}"
@@ -39,6 +39,10 @@ def post_sine(folder):
     if result.note:
         lines.append(f"note: {result.note}")
     return lines
+
+
+def post_sine20(folder):
+    return post_sine(folder, measure.READ_DELAY_20)
 
 
 def read_values(path, names):
@@ -142,7 +146,10 @@ def post_loop(folder):
 
 def worst_loop(folder, records):
     """pm_deg as the smallest margin of several records, then each record's own figures."""
-    results = {label: loop_result(folder / name) for label, name in records.items()}
+    return margin_lines({label: loop_result(folder / name) for label, name in records.items()})
+
+
+def margin_lines(results):
     worst = min(results.values(), key=lambda result: result.pm_deg)
     lines = [f"pm_deg = {worst.pm_deg:.6g}"]
     for label, result in results.items():
@@ -156,8 +163,12 @@ def post_cmloop(folder):
 
 
 def post_boostloop(folder):
-    """The smaller margin of the two gain-boost loops."""
-    return worst_loop(folder, {"p": "loop_p.dat", "n": "loop_n.dat"})
+    """The smaller margin of the two gain-boost loops, and the slower booster's crossover over the main loop's."""
+    boosters = {label: loop_result(folder / name) for label, name in {"p": "loop_p.dat", "n": "loop_n.dat"}.items()}
+    main = loop_result(folder / "loop.dat")
+    slower = min(result.ugf_hz for result in boosters.values())
+    return margin_lines(boosters) + [f"main_ugf_mhz = {main.ugf_hz / 1e6:.6g}",
+                                     f"boost_ratio = {slower / main.ugf_hz:.6g}"]
 
 
 def post_hold(folder):
@@ -179,7 +190,7 @@ def post_memory(folder):
     return lines + [f"memory_ppm = {result.share * 1e6:.6g}"]
 
 
-KINDS = {"sine": post_sine, "settle": post_settle, "settle_held": post_settle_held, "loop": post_loop, "cmloop": post_cmloop,
+KINDS = {"sine": post_sine, "sine20": post_sine20, "settle": post_settle, "settle_held": post_settle_held, "loop": post_loop, "cmloop": post_cmloop,
          "boostloop": post_boostloop, "hold": post_hold, "memory": post_memory, "sdr": post_sdr}
 
 

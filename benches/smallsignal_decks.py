@@ -142,13 +142,37 @@ def measures(prefix, time, gate, keys=ALL + ["gate"]):
         lines.append(f"meas tran {prefix}_{key} find {node} at={time}")
     return "\n".join(lines)
 
-# clocked run past start-up, ended at the 45th amplification phase
-READ_NS = {"phi1": 4448, "phi2": 4498}
+# clocked run past start-up, ended near 4.5 us, 2 ns before each phase ends
+RUN_NS = 4400
 DRIFT_PERIODS = 5
+
+
+class Mode:
+    """A bias mode of the stage: the deck name's suffix, the clock period and the fast pin."""
+
+    def __init__(self, suffix, period_ns, fast, words):
+        self.suffix, self.period_ns, self.fast, self.words = suffix, period_ns, fast, words
+
+    def read_ns(self, phase):
+        start = RUN_NS // self.period_ns * self.period_ns
+        return start + {"phi1": self.period_ns // 2, "phi2": self.period_ns}[phase] - 2
+
+    def params(self):
+        """The deck's line after the network include, which overrides its defaults."""
+        if not self.fast:
+            return ""
+        return f".param period={self.period_ns}n fast=1\n"
+
+    def title(self, name, text):
+        return f"{name}{self.suffix}: {text}{self.words}"
+
+
+SLOW = Mode("", 100, 0, "")
+FAST = Mode("20", 50, 1, ", fast mode at 20 MS/s")
 DRIFT_KEYS = {"phi1": ["outcm", "xp", "xn"], "phi2": ALL}
 
 
-def clocked_run(reads, gate, step="0.1n", largest_step="0.2n"):
+def clocked_run(reads, gate, mode, step="0.1n", largest_step="0.2n"):
     """The clocked transient, the tie values read from it and their drift.
 
     reads maps each measure prefix to its phase. A failed meas keeps the old
@@ -156,14 +180,14 @@ def clocked_run(reads, gate, step="0.1n", largest_step="0.2n"):
     stops before printing a drift made of sentinels. The drift itself is a
     figure, judged by its own row.
     """
-    period_ns = 100
-    stop = max(READ_NS[phase] for phase in reads.values())
+    period_ns = mode.period_ns
+    stop = max(mode.read_ns(phase) for phase in reads.values())
     # the largest step is bounded because the cmloop deck stopped with too small a
     # step at 3.25 us at tt when ngspice chose its own
     lines = [f"tran {step} {stop}n 0 {largest_step}", "set clocked = $curplot", "let outcm = (v(voutp) + v(voutn))/2"]
     terms = []
     for prefix, phase in reads.items():
-        time = READ_NS[phase]
+        time = mode.read_ns(phase)
         earlier = time - DRIFT_PERIODS * period_ns
         keys = DRIFT_KEYS[phase] + ["gate"]
         lines += [f"foreach key {' '.join(ALL)} gate", f"  let {prefix}_$key = 1e3", "end",
@@ -276,15 +300,16 @@ rtcm {gate} tcm 1g noisy=0
 rfbp voutp xp 10g noisy=0
 rfbn voutn xn 10g noisy=0"""
 
-def differential_loop():
-    """Tian's runs at the ota inputs and the differential half of each, as loop and core_loop write them."""
-    return f"""{tian_runs(["vprp", "vprn"], ["iprp", "iprn"])}
+def differential_loop(voltages=("vprp", "vprn"), currents=("iprp", "iprn")):
+    """Tian's runs at the ota inputs and the differential half of each, as loop, core_loop and boostloop write them."""
+    positive, negative = voltages
+    return f"""{tian_runs(list(voltages), list(currents))}
 
 * differential half of each run
 let v1 = ({{$run1}}.gxp - {{$run1}}.gxn)/2
-let i1 = ({{$run1}}.vprp#branch - {{$run1}}.vprn#branch)/2
+let i1 = ({{$run1}}.{positive}#branch - {{$run1}}.{negative}#branch)/2
 let v2 = (gxp - gxn)/2
-let i2 = (vprp#branch - vprn#branch)/2
+let i2 = ({positive}#branch - {negative}#branch)/2
 set wr_vecnames
 set wr_singlescale
 wrdata loop.dat i1 v1 i2 v2"""
@@ -342,11 +367,12 @@ def source(name):
 
 
 # loop
-gate = "xcore.vcmfb"
-loop = f"""loop: differential loop gain of the amplification-phase network, Tian's probe at the ota inputs
+def loop_deck(mode):
+    gate = "xcore.vcmfb"
+    loop = f"""{mode.title("loop", "differential loop gain of the amplification-phase network, Tian's probe at the ota inputs")}
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
-{source("loop")}
+{mode.params()}{source("loop")}
 .options method=gear reltol=1e-4
 
 * ota with a probe in each input; xp feeds the inverting input for voutp
@@ -360,7 +386,7 @@ iprn 0 gxn dc 0 ac 0 180
 
 {START.format(save=SAVE_NODES, gate=gate, extra="gxp gxn vprp#branch vprn#branch")}
 * clocked run past start-up, node values at the end of the 45th amplification phase
-{clocked_run({"tr": "phi2"}, gate)}
+{clocked_run({"tr": "phi2"}, gate, mode)}
 
 {held_phase2(gate)}
 
@@ -368,11 +394,10 @@ iprn 0 gxn dc 0 ac 0 180
 .endc
 .end
 """
-DECKS["loop.sp"] = with_note(loop)
+    return with_note(loop)
 
 # cmloop
-gate = "vcmfb"
-def cm_phase(n, name, phase, keys, boost, record):
+def cm_phase(n, name, phase, keys, boost, record, gate="vcmfb"):
     return f"""
 * {name} held, ties set to the clocked values of that phase
 {phase_alters(phase)}
@@ -394,13 +419,15 @@ let i2 = vprb#branch
 wrdata {record} i1 v1 i2 v2
 """
 
-cmloop = f"""cmloop: common-mode loop gain in the sampling and amplification phases, Tian's probe at the cmfb gate
+def cmloop_deck(mode):
+    gate = "vcmfb"
+    cmloop = f"""{mode.title("cmloop", "common-mode loop gain in the sampling and amplification phases, Tian's probe at the cmfb gate")}
 .include spice/ota.spice
 .include spice/boost.spice
 .include spice/cmfb.spice
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
-{source("cmloop")}
+{mode.params()}{source("cmloop")}
 .options method=gear reltol=1e-4
 
 * ota, boosters and cmfb as wired in ota_core, with the probe in the gate net
@@ -417,16 +444,15 @@ iprb 0 gcm dc 0 ac 0
 
 {START.format(save=SAVE_NODES, gate=gate, extra="gcm vprb#branch")}
 * clocked run past start-up, node values at the end of the 45th sampling and amplification phases
-{clocked_run({"tr1": "phi1", "tr2": "phi2"}, gate)}
+{clocked_run({"tr1": "phi1", "tr2": "phi2"}, gate, mode)}
 set wr_vecnames
 set wr_singlescale
 {cm_phase(1, "sampling phase", "phi1", ["outcm"], [], "loop_phi1.dat")}{cm_phase(2, "amplification phase", "phi2", ALL, ["gs", "gp", "gn"], "loop.dat")}.endc
 .end
 """
-DECKS["cmloop.sp"] = with_note(cmloop)
+    return with_note(cmloop)
 
 # boostloop
-gate = "vcmfb"
 def boost_runs(side, probes, record):
     voltage, current = probes
     return f"""{tian_runs([voltage], [current])}
@@ -439,18 +465,21 @@ let i2 = {voltage}#branch
 wrdata {record} i1 v1 i2 v2
 alter {current} acmag = 0"""
 
-boostloop = f"""boostloop: loop gain of each gain-boost amplifier, Tian's probe at its cascode gate, amplification-phase network
+def boostloop_deck(mode):
+    gate = "vcmfb"
+    boostloop = f"""{mode.title("boostloop", "loop gain of each gain-boost amplifier, Tian's probe at its cascode gate, amplification-phase network")}
 .include spice/ota.spice
 .include spice/boost.spice
 .include spice/cmfb.spice
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
-{source("boostloop")}
+{mode.params()}{source("boostloop")}
 .options method=gear reltol=1e-4
 
 * ota, boosters and cmfb as wired in ota_core, with a probe between each
-* booster output and its cascode gate
-xota xn xp voutp voutn vcmfb gcp gcn foldp foldn fref vbp vbpf vbpc vbnc ibias fast fast_b vdda vss ota
+* booster output and its cascode gate, and the loop bench's probe in each
+* ota input for the main loop's crossover
+xota gxn gxp voutp voutn vcmfb gcp gcn foldp foldn fref vbp vbpf vbpc vbnc ibias fast fast_b vdda vss ota
 xboostp foldp fref bop vbp vbpf vdda vss boost
 xboostn foldn fref bon vbp vbpf vdda vss boost
 xcmfb voutp voutn vcmfb vocm ibias phi1e phi1e_b phi2g phi2g_b vdda vss cmfb
@@ -458,12 +487,16 @@ vprp gcp bop dc 0 ac 0
 vprn gcn bon dc 0 ac 0
 iprp 0 gcp dc 0 ac 0
 iprn 0 gcn dc 0 ac 0
+vmlp gxp xp dc 0 ac 0
+vmln gxn xn dc 0 ac 0 180
+imlp 0 gxp dc 0 ac 0
+imln 0 gxn dc 0 ac 0 180
 
 {ties(gate)}
 
-{START.format(save=SAVE_NODES, gate=gate, extra="gcp gcn vprp#branch vprn#branch")}
+{START.format(save=SAVE_NODES, gate=gate, extra="gcp gcn vprp#branch vprn#branch gxp gxn vmlp#branch vmln#branch")}
 * clocked run past start-up, node values at the end of the 45th amplification phase
-{clocked_run({"tr": "phi2"}, gate)}
+{clocked_run({"tr": "phi2"}, gate, mode)}
 
 {held_phase2(gate)}
 
@@ -473,18 +506,22 @@ set wr_singlescale
 {boost_runs("positive", ("vprp", "iprp"), "loop_p.dat")}
 
 {boost_runs("negative", ("vprn", "iprn"), "loop_n.dat")}
+
+* main loop, both boosters closed
+{differential_loop(("vmlp", "vmln"), ("imlp", "imln"))}
 .endc
 .end
 """
-DECKS["boostloop.sp"] = with_note(boostloop)
+    return with_note(boostloop)
 
 # noise
-gate = "xcore.vcmfb"
-NOISE_START = START.format(save=SAVE_NODES, gate=gate, extra="bfp bfn " + " ".join("xtrim." + net for net in NETWORK["selected_nets"]) + " poly plain").replace("set start = $curplot", "let poly_ohm = v(poly)/1n\nlet plain_ohm = v(plain)/1n\nset start = $curplot")
-noise = f"""noise: input-referred differential sampled noise, .noise of the sampling and amplification networks
+def noise_deck(mode):
+    gate = "xcore.vcmfb"
+    noise_start = START.format(save=SAVE_NODES, gate=gate, extra="bfp bfn " + " ".join("xtrim." + net for net in NETWORK["selected_nets"]) + " poly plain").replace("set start = $curplot", "let poly_ohm = v(poly)/1n\nlet plain_ohm = v(plain)/1n\nset start = $curplot")
+    noise = f"""{mode.title("noise", "input-referred differential sampled noise, .noise of the sampling and amplification networks")}
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
-{source("noise")}
+{mode.params()}{source("noise")}
 .options method=gear reltol=1e-4
 .options sparse
 
@@ -511,9 +548,9 @@ xrpoly poly 0 0 rppd w=1u l=48u
 iplain 0 plain dc 1n
 rplain plain 0 12.5k
 
-{NOISE_START}
+{noise_start}
 * clocked run past start-up, node values at the end of the 45th sampling and amplification phases
-{clocked_run({"tr1": "phi1", "tr2": "phi2"}, gate)}
+{clocked_run({"tr1": "phi1", "tr2": "phi2"}, gate, mode)}
 
 * .noise runs only with every vector saved
 delete all
@@ -596,7 +633,14 @@ echo "vn_in_uvrms = $&vn_in_uvrms"
 .endc
 .end
 """
-DECKS["noise.sp"] = with_note(noise)
+    return with_note(noise)
+
+
+for mode in (SLOW, FAST):
+    DECKS[f"loop{mode.suffix}.sp"] = loop_deck(mode)
+    DECKS[f"cmloop{mode.suffix}.sp"] = cmloop_deck(mode)
+    DECKS[f"boostloop{mode.suffix}.sp"] = boostloop_deck(mode)
+    DECKS[f"noise{mode.suffix}.sp"] = noise_deck(mode)
 
 
 # core_loop

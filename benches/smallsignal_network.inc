@@ -27,12 +27,14 @@ vfastb fast_b 0 {(1-fast)*vdd}
 * the clocked run starts in the sampling phase, where only the cmfb gate
 * floats, so its op converges. dc values equal the time-zero values, and the
 * deck alters them to hold one phase for op, ac and noise.
-vp1e p1e 0 dc {vdd} pulse({vdd} 0 48.5n 0.5n 0.5n 51.5n 100n)
-vp1eb p1eb 0 dc 0 pulse(0 {vdd} 48.5n 0.5n 0.5n 51.5n 100n)
-vp1d p1d 0 dc {vdd} pulse({vdd} 0 48.8n 0.5n 0.5n 51.5n 100n)
-vp1db p1db 0 dc 0 pulse(0 {vdd} 48.8n 0.5n 0.5n 51.5n 100n)
-vp2g p2g 0 dc 0 pulse(0 {vdd} 50.5n 0.5n 0.5n 47.5n 100n)
-vp2gb p2gb 0 dc {vdd} pulse({vdd} 0 50.5n 0.5n 0.5n 47.5n 100n)
+* period from the deck, 100 ns unless it sets another
+.param period=100n
+vp1e p1e 0 dc {vdd} pulse({vdd} 0 {period/2-1.5n} 0.5n 0.5n {period/2+1.5n} {period})
+vp1eb p1eb 0 dc 0 pulse(0 {vdd} {period/2-1.5n} 0.5n 0.5n {period/2+1.5n} {period})
+vp1d p1d 0 dc {vdd} pulse({vdd} 0 {period/2-1.2n} 0.5n 0.5n {period/2+1.5n} {period})
+vp1db p1db 0 dc 0 pulse(0 {vdd} {period/2-1.2n} 0.5n 0.5n {period/2+1.5n} {period})
+vp2g p2g 0 dc 0 pulse(0 {vdd} {period/2+0.5n} 0.5n 0.5n {period/2-2.5n} {period})
+vp2gb p2gb 0 dc {vdd} pulse({vdd} 0 {period/2+0.5n} 0.5n 0.5n {period/2-2.5n} {period})
 rp1e p1e phi1e 50
 rp1eb p1eb phi1e_b 50
 rp1d p1d phi1d 50

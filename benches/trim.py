@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from scstage import trim  # noqa: E402
-from scstage.runs import (PERIOD, BenchError, environment_path, periodic_drift, prepare, pwl,  # noqa: E402
-                          simulate, stage_head, supply)
+from scstage.runs import (PERIOD, PERIOD_FAST, BenchError, environment_path, periodic_drift,  # noqa: E402
+                          prepare, pwl, simulate, stage_head, supply)
 from scstage.wrdata import DataError, column  # noqa: E402
 
 START = 1.2e-6
@@ -59,8 +59,8 @@ def step_wave(schedule, values, edge=LEVEL_EDGE):
     return pwl(points)
 
 
-def deck(title, schedule, data_file, header, netlist, fixture, root=ROOT):
-    """Text of one trim transient."""
+def deck(title, schedule, data_file, header, netlist, fixture, root=ROOT, fast=False):
+    """Text of one trim transient, at 20 MS/s in fast mode when fast is set."""
     steps = schedule.steps
     bits = [trim.code_bits(step.code) for step in steps]
 
@@ -71,7 +71,7 @@ def deck(title, schedule, data_file, header, netlist, fixture, root=ROOT):
     reset_points = [(0.0, "0"), (RESET_END, "0"), (RESET_END + EDGE, "{vdd}"), (schedule.stop, "{vdd}")]
 
     lines = [
-        *stage_head(title, header, netlist, fixture, root),
+        *stage_head(title, header, netlist, fixture, root, fast),
         "",
         "* differential input levels",
         f"vsig sd 0 {step_wave(schedule, [f'{step.level:.6g}' for step in steps])}",
@@ -112,18 +112,27 @@ def readings(record, schedule, vdd, source):
     return trim.read_record(time, *signals, vdd / 2, list(schedule.steps))
 
 
-def drift(record, source):
+def drift(record, source, period=PERIOD):
     """Change of the output over the two periods before the first hold request."""
     try:
         time = column(record, "time", source)
         output = column(record, "voutp", source) - column(record, "voutn", source)
     except DataError as problem:
         raise BenchError(str(problem)) from None
-    return periodic_drift(time, output, source)
+    return periodic_drift(time, output, source, period)
+
+
+def gain_error(code, check_readings, vdd):
+    """Gain error in % at code from two check reads, its note, and whether the check missed."""
+    try:
+        gain = trim.check(code, check_readings, vdd)
+    except trim.CheckMissed as missed:
+        return abs(missed.gain / trim.TARGET_GAIN - 1) * 100, f"note: {missed}", True
+    return abs(gain / trim.TARGET_GAIN - 1) * 100, f"note: gain {gain:.6f} at code {code}", False
 
 
 def run(simulator=simulate, root=ROOT):
-    """Both transients and the procedure. Returns the lines to print."""
+    """The procedure's two transients at 10 MS/s, then its code checked at 20 MS/s. Returns the lines to print."""
     folder = environment_path("SIGNOFF_DIR")
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
@@ -146,17 +155,26 @@ def run(simulator=simulate, root=ROOT):
                                             header, netlist, fixture, root),
                                        second.stop)
     moved = max(moved, drift(record, folder / "trim_check.dat"))
-    simulated = (first.stop + second.stop) * 1e6
-    notes.append(f"note: {first_seconds + second_seconds:.1f} CPU s for {simulated:g} us of simulated time")
-    notes.append(f"drift_uv = {moved * 1e6:.6g}")
     check_readings = readings(record, second, vdd, folder / "trim_check.dat")
-    try:
-        gain = trim.check(code, check_readings, vdd)
-    except trim.CheckMissed as missed:
-        error = abs(missed.gain / trim.TARGET_GAIN - 1) * 100
-        return notes + [f"note: {missed}, so no code is written", f"gain_error_pct = {error:.6g}"]
-    error = abs(gain / trim.TARGET_GAIN - 1) * 100
-    return notes + [f"note: gain {gain:.6f} at code {code}", f"gain_error_pct = {error:.6g}", f"code = {code}"]
+
+    # production trims once, at 10 MS/s, and the fast mode has less loop gain
+    record, fast_seconds = simulator(folder, "trim_check20",
+                                     deck(f"trim check at code {code}, fast mode at 20 MS/s", second,
+                                          "trim_check20.dat", header, netlist, fixture, root, fast=True),
+                                     second.stop)
+    moved_fast = drift(record, folder / "trim_check20.dat", PERIOD_FAST)
+    fast_readings = readings(record, second, vdd, folder / "trim_check20.dat")
+
+    simulated = (first.stop + 2 * second.stop) * 1e6
+    notes.append(f"note: {first_seconds + second_seconds + fast_seconds:.1f} CPU s for {simulated:g} us of simulated time")
+    lines = notes + [f"drift_uv = {moved * 1e6:.6g}", f"drift20_uv = {moved_fast * 1e6:.6g}"]
+
+    error_fast, note, _ = gain_error(code, fast_readings, vdd)
+    lines += [f"{note}, fast mode at 20 MS/s", f"gain_error_20_pct = {error_fast:.6g}"]
+    error, note, missed = gain_error(code, check_readings, vdd)
+    if missed:
+        return lines + [f"{note}, so no code is written", f"gain_error_pct = {error:.6g}"]
+    return lines + [note, f"gain_error_pct = {error:.6g}", f"code = {code}"]
 
 
 def main():

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from scstage import measure, span, trim  # noqa: E402
-from scstage.runs import DRIFT_READS, BenchError, environment_path, prepare, simulate, supply  # noqa: E402
+from scstage.runs import DRIFT_READS, PERIOD, BenchError, environment_path, prepare, simulate, supply  # noqa: E402
 from scstage.wrdata import DataError, column  # noqa: E402
 
 # the trim bench's hold schedule and deck, so both benches read the stage alike
@@ -27,7 +27,7 @@ def held_drift(record, source):
     try:
         time = column(record, "time", source)
         output = column(record, "voutp", source) - column(record, "voutn", source)
-        return measure.drift(time, output, *DRIFT_READS)
+        return measure.drift(time, output, *DRIFT_READS[PERIOD])
     except (DataError, measure.MeasurementError) as problem:
         raise BenchError(f"{source}: {problem}") from None
 

@@ -40,9 +40,18 @@ module sc_gain_stage_model #(
     parameter real SLEW_V_PER_NS = 0.0815,
     parameter real TAU_NS = 2.61,
 
+    // the same five in fast mode, the 20 MS/s bias
+    parameter real GAIN_ERROR_FAST = GAIN_ERROR,
+    parameter real OFFSET_FAST_V = OFFSET_V,
+    parameter real MEMORY_FAST = MEMORY,
+    parameter real DELAY_FAST_NS = DELAY_NS,
+    parameter real SLEW_FAST_V_PER_NS = SLEW_V_PER_NS,
+    parameter real TAU_FAST_NS = TAU_NS,
+
     // input-referred sampled noise of both phases, one gaussian draw a sample,
     // off unless set (94.3e-6 at tt)
     parameter real NOISE_VRMS = 0.0,
+    parameter real NOISE_FAST_VRMS = NOISE_VRMS,
     parameter integer NOISE_SEED = 1,
 
     // change of the differential output while phi2g is high
@@ -60,6 +69,7 @@ module sc_gain_stage_model #(
     input  logic       hold_req,
     input  logic       rst_n,
     input  logic [4:0] trim,
+    input  logic       fast,
     output logic       held
 );
 
@@ -85,10 +95,13 @@ module sc_gain_stage_model #(
     realtime phase_start = 0.0;
     integer noise_state = NOISE_SEED;
 
-    function automatic real closed_loop_gain(input logic [4:0] code);
+    // parameters of the bias mode, taken at each phase edge
+    wire fast_mode = fast === 1'b1;
+
+    function automatic real closed_loop_gain(input logic [4:0] code, input real gain_error);
         real cf_over_cu;
         cf_over_cu = CF_MAIN_OVER_CU + code;
-        return (1.0 + CS_OVER_CU / cf_over_cu) * (1.0 - GAIN_ERROR);
+        return (1.0 + CS_OVER_CU / cf_over_cu) * (1.0 - gain_error);
     endfunction
 
     function automatic real gaussian_v(input real rms_v);
@@ -97,44 +110,56 @@ module sc_gain_stage_model #(
 
     // output after t ns of amplification: dead time, slew while the error exceeds
     // the linear range slew * tau, then exponential
-    function automatic real response_v(input real start, input real target, input real t_ns);
+    function automatic real response_v(input real start, input real target, input real t_ns,
+                                       input real delay_ns, input real slew_v_per_ns, input real tau_ns);
         real error_v;
         real linear_v;
         real slew_ns;
         real direction;
         real t;
 
-        t = t_ns - DELAY_NS;
+        t = t_ns - delay_ns;
         error_v = target - start;
-        linear_v = SLEW_V_PER_NS * TAU_NS;
+        linear_v = slew_v_per_ns * tau_ns;
         direction = error_v < 0.0 ? -1.0 : 1.0;
 
         if (t <= 0.0)
             return start;
 
         if (direction * error_v <= linear_v)
-            return target - error_v * $exp(-t / TAU_NS);
+            return target - error_v * $exp(-t / tau_ns);
 
-        slew_ns = (direction * error_v - linear_v) / SLEW_V_PER_NS;
+        slew_ns = (direction * error_v - linear_v) / slew_v_per_ns;
         if (t < slew_ns)
-            return start + direction * SLEW_V_PER_NS * t;
-        return target - direction * linear_v * $exp(-(t - slew_ns) / TAU_NS);
+            return start + direction * slew_v_per_ns * t;
+        return target - direction * linear_v * $exp(-(t - slew_ns) / tau_ns);
     endfunction
+
+    real noise_vrms, gain_error, offset_v, memory, delay_ns, slew_v_per_ns, tau_ns;
+    always @* begin
+        noise_vrms = fast_mode ? NOISE_FAST_VRMS : NOISE_VRMS;
+        gain_error = fast_mode ? GAIN_ERROR_FAST : GAIN_ERROR;
+        offset_v = fast_mode ? OFFSET_FAST_V : OFFSET_V;
+        memory = fast_mode ? MEMORY_FAST : MEMORY;
+        delay_ns = fast_mode ? DELAY_FAST_NS : DELAY_NS;
+        slew_v_per_ns = fast_mode ? SLEW_FAST_V_PER_NS : SLEW_V_PER_NS;
+        tau_ns = fast_mode ? TAU_FAST_NS : TAU_NS;
+    end
 
     // bottom-plate sample, taken when the top-plate switches open
     always @(negedge phi1e)
         if (phi1e === 1'b0)
-            sampled_v = (vinp - vinn) + (NOISE_VRMS > 0.0 ? gaussian_v(NOISE_VRMS) : 0.0);
+            sampled_v = (vinp - vinn) + (noise_vrms > 0.0 ? gaussian_v(noise_vrms) : 0.0);
 
     // amplification, and hold while freeze keeps phi2g high
     always @(posedge phi2g)
         if (phi2g === 1'b1) begin
             phase_start = $realtime;
             start_v = vout_v;
-            target_v = closed_loop_gain(trim) * sampled_v + OFFSET_V;
-            target_v = target_v + MEMORY * (start_v - target_v);
+            target_v = closed_loop_gain(trim, gain_error) * sampled_v + offset_v;
+            target_v = target_v + memory * (start_v - target_v);
             while (phi2g === 1'b1) begin
-                vout_v = response_v(start_v, target_v, $realtime - phase_start)
+                vout_v = response_v(start_v, target_v, $realtime - phase_start, delay_ns, slew_v_per_ns, tau_ns)
                          + DROOP_V_PER_US * ($realtime - phase_start) / 1000.0;
                 #(STEP_NS);
             end

@@ -75,9 +75,11 @@ xfpu vbpf fast vdda vdda sg13_lv_pmos w=2u l=0.13u
 xfnn vbnf fast vbn vss sg13_lv_nmos w=2u l=0.13u
 xfnp vbnf fast_b vbn vdda sg13_lv_pmos w=4u l=0.13u
 xfnd vbnf fast_b vss vss sg13_lv_nmos w=2u l=0.13u
-xfcn vcmf fast vcmfb vss sg13_lv_nmos w=2u l=0.5u
-xfcp vcmf fast_b vcmfb vdda sg13_lv_pmos w=4u l=0.5u
-xfcd vcmf fast_b vss vss sg13_lv_nmos w=2u l=0.5u
-* the cmfb gate floats between refreshes, so its switches are long to keep
-* their leakage below that of the cmfb's own switches
+xfcn vcmf fast vcmfb vss sg13_lv_nmos w=1u l=0.13u
+xfcp vcmf fast_b vcmfb vdda sg13_lv_pmos w=2u l=0.13u
+xfcd vcmf fast_b vss vss sg13_lv_nmos w=1u l=0.13u
+* the cmfb gate floats between refreshes, so the switch that is off in each
+* mode must leak little. minimum length leaks least here, because the
+* threshold falls with length: 0.8 nA at ff_hot against 15 nA for 2u/0.5u,
+* which drained the 1 Gohm gate tie of the small-signal decks
 .ends ota

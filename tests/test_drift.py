@@ -26,7 +26,7 @@ def run_clocked(tmp_path, moving=None, slope_mv=0.0, missing=None):
         else:
             lines.append(f"v{number} {node} 0 0.5")
         lines.append(f"r{number} {node} 0 1k")
-    lines += [".control", decks.clocked_run({"tr1": "phi1", "tr2": "phi2"}, "gate", step="10n"), ".endc", ".end"]
+    lines += [".control", decks.clocked_run({"tr1": "phi1", "tr2": "phi2"}, "gate", decks.SLOW, step="10n"), ".endc", ".end"]
     (tmp_path / "drift.sp").write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", "drift.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     found = re.findall(r"^drift_mv = (\S+)$", result.stdout, re.MULTILINE)
@@ -53,3 +53,9 @@ def test_unmeasured_tie_fails_without_a_figure(tmp_path):
     assert code != 0
     assert drift == []
     assert "was not measured" in output
+
+
+# 2 ns before the end of each phase, in the period that ends past 4.4 us
+@pytest.mark.parametrize("mode, phi1, phi2", [(decks.SLOW, 4448, 4498), (decks.FAST, 4423, 4448)])
+def test_read_instants_of_each_mode(mode, phi1, phi2):
+    assert (mode.read_ns("phi1"), mode.read_ns("phi2")) == (phi1, phi2)

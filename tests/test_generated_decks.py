@@ -8,7 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "smallsignal_decks.py"
-DECKS = ["loop.sp", "cmloop.sp", "boostloop.sp", "noise.sp", "core_loop.sp"]
+DECKS = ["loop.sp", "cmloop.sp", "boostloop.sp", "noise.sp", "loop20.sp", "cmloop20.sp", "boostloop20.sp",
+         "noise20.sp", "core_loop.sp"]
 
 spec = importlib.util.spec_from_file_location("smallsignal_decks", SCRIPT)
 decks = importlib.util.module_from_spec(spec)

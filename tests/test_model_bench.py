@@ -38,3 +38,13 @@ def test_printed_refuses_a_missing_repeated_or_garbled_line(log):
 def test_level_wave_changes_in_the_phase_before_the_sample():
     wave = model_bench.level_wave((0.0, 0.0, 0.5))
     assert wave == "pwl(0 0.0 1.75e-07 0.0 1.76e-07 0.5 3e-07 0.5)"
+
+
+def test_level_wave_at_20_msps_changes_in_the_phase_before_the_sample():
+    wave = model_bench.level_wave((0.0, 0.0, 0.5), model_bench.Rate(True))
+    assert wave == "pwl(0 0.0 8.75e-08 0.0 8.85e-08 0.5 1.5e-07 0.5)"
+
+
+@pytest.mark.parametrize("arguments", [["slow"], ["fast", "fast"]])
+def test_main_refuses_other_arguments(arguments):
+    assert model_bench.main(arguments) == 2

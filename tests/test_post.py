@@ -34,9 +34,10 @@ def test_cmloop_without_the_sampling_phase_record_fails(tmp_path):
         post.post_cmloop(tmp_path)
 
 
-def boost_margins(monkeypatch, positive, negative):
-    results = {"loop_p.dat": SimpleNamespace(pm_deg=positive, ugf_hz=180e6),
-               "loop_n.dat": SimpleNamespace(pm_deg=negative, ugf_hz=190e6)}
+def boost_margins(monkeypatch, positive, negative, ugf_p=180e6, ugf_n=190e6):
+    results = {"loop_p.dat": SimpleNamespace(pm_deg=positive, ugf_hz=ugf_p),
+               "loop_n.dat": SimpleNamespace(pm_deg=negative, ugf_hz=ugf_n),
+               "loop.dat": SimpleNamespace(pm_deg=80.0, ugf_hz=60e6)}
     monkeypatch.setattr(post, "loop_result", lambda path: results[path.name])
 
 
@@ -48,6 +49,13 @@ def test_boostloop_reports_the_smaller_margin_in_either_order(monkeypatch, tmp_p
     assert f"pm_p_deg = {positive:g}" in lines
     assert f"pm_n_deg = {negative:g}" in lines
     assert "ugf_n_mhz = 190" in lines
+    assert "main_ugf_mhz = 60" in lines
+
+
+@pytest.mark.parametrize("ugf_p, ugf_n", [(180e6, 240e6), (240e6, 180e6)])
+def test_boostloop_ratio_takes_the_slower_booster_in_either_order(monkeypatch, tmp_path, ugf_p, ugf_n):
+    boost_margins(monkeypatch, 60.0, 60.0, ugf_p, ugf_n)
+    assert "boost_ratio = 3" in post.post_boostloop(tmp_path)
 
 
 def write_loop_record(path, pole):
@@ -61,26 +69,34 @@ def write_loop_record(path, pole):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_boostloop_from_two_records_takes_the_slower_booster(tmp_path):
+def test_boostloop_from_three_records_takes_the_slower_booster(tmp_path):
     write_loop_record(tmp_path / "loop_p.dat", 400e6)
     write_loop_record(tmp_path / "loop_n.dat", 100e6)
+    write_loop_record(tmp_path / "loop.dat", 30e6)
     slow = measure.phase_margin(FREQUENCY_SWEEP, *probe_runs(*two_pole(pole=100e6)))
+    main = measure.phase_margin(FREQUENCY_SWEEP, *probe_runs(*two_pole(pole=30e6)))
     lines = post.post_boostloop(tmp_path)
     figures = dict(line.split(" = ") for line in lines)
     assert float(figures["pm_deg"]) == pytest.approx(slow.pm_deg, abs=1e-4)
     assert float(figures["pm_n_deg"]) == float(figures["pm_deg"])
     assert float(figures["pm_p_deg"]) > float(figures["pm_n_deg"]) + 5
+    assert float(figures["boost_ratio"]) == pytest.approx(slow.ugf_hz / main.ugf_hz, rel=1e-5)
+    assert float(figures["boost_ratio"]) > 1
 
 
-def test_boostloop_with_one_record_missing_fails(tmp_path):
-    write_loop_record(tmp_path / "loop_p.dat", 200e6)
-    with pytest.raises(DataError, match="loop_n.dat"):
+@pytest.mark.parametrize("missing", ["loop_n.dat", "loop.dat"])
+def test_boostloop_with_one_record_missing_fails(tmp_path, missing):
+    for name, pole in (("loop_p.dat", 200e6), ("loop_n.dat", 200e6), ("loop.dat", 30e6)):
+        if name != missing:
+            write_loop_record(tmp_path / name, pole)
+    with pytest.raises(DataError, match=missing):
         post.post_boostloop(tmp_path)
 
 
 def test_boostloop_with_a_garbled_record_fails(tmp_path):
     write_loop_record(tmp_path / "loop_p.dat", 200e6)
     write_loop_record(tmp_path / "loop_n.dat", 200e6)
+    write_loop_record(tmp_path / "loop.dat", 30e6)
     text = (tmp_path / "loop_n.dat").read_text().splitlines()
     text[40] = text[40].rsplit(" ", 1)[0] + " nan"
     (tmp_path / "loop_n.dat").write_text("\n".join(text) + "\n")

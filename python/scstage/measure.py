@@ -11,6 +11,8 @@ import numpy as np
 FULL_SCALE = 0.8
 IDEAL_GAIN = 2.0
 READ_DELAY = 45e-9
+# the same instant at 20 MS/s, the end of the 22.5 ns phase
+READ_DELAY_20 = 22.5e-9
 START_SAMPLES = 12
 DELAY_BOUNDS = (-5e-9, 20e-9)
 SETTLE_BAND = 5e-4

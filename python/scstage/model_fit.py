@@ -9,14 +9,28 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from scstage.measure import FULL_SCALE, MeasurementError, check_record, crossings, interpolate
+from scstage.measure import (FULL_SCALE, READ_DELAY, READ_DELAY_20, MeasurementError, check_record, crossings,
+                             interpolate)
 
-READ_DELAY = 45e-9
 TAU_WINDOW = (1e-1, 1e-2)
 MIN_TAU_POINTS = 10
 SLEW_FRACTIONS = (0.25, 0.6)
-FINAL_WINDOW = (45e-9, 47e-9)
-AGREEMENT_WINDOW = (40e-9, 47.5e-9)
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Instants after the phi2 edge at one sampling rate: the read, the end of
+    the phase over which the final value is taken, and the agreement window."""
+
+    read_delay: float
+    final_window: tuple
+    agreement_window: tuple
+
+
+TEN = Timing(READ_DELAY, (45e-9, 47e-9), (40e-9, 47.5e-9))
+# at 20 MS/s the phase ends 22.75 ns after the edge, so the final value is
+# taken over its last 1.5 ns
+TWENTY = Timing(READ_DELAY_20, (21e-9, 22.5e-9), (20e-9, 22.5e-9))
 
 
 @dataclass(frozen=True)
@@ -27,13 +41,13 @@ class Slew:
     final: float
 
 
-def read(time, vout_d, edge, delay=READ_DELAY):
+def read(time, vout_d, edge, delay=TEN.read_delay):
     """The output at the read instant of the phase that starts at edge."""
     time, vout_d = check_record(time, vout_d)
     return float(interpolate(time, vout_d, [edge + delay], "the read instant is")[0])
 
 
-def final_value(time, vout_d, edge, window=FINAL_WINDOW):
+def final_value(time, vout_d, edge, window=TEN.final_window):
     """Mean output over the end of the phase, the value that the exponential approaches."""
     time, vout_d = check_record(time, vout_d)
     start, stop = edge + window[0], edge + window[1]
@@ -68,7 +82,7 @@ def memory(after_step, before_step, settled):
     return float(share)
 
 
-def time_constant(time, vout_d, edge, step, window=TAU_WINDOW):
+def time_constant(time, vout_d, edge, step, window=TAU_WINDOW, timing=TEN):
     """Closed-loop time constant from the exponential tail of a small step.
 
     The error against the final value is fitted as a straight line in its
@@ -78,8 +92,8 @@ def time_constant(time, vout_d, edge, step, window=TAU_WINDOW):
     time, vout_d = check_record(time, vout_d)
     if step == 0:
         raise MeasurementError("the step is zero")
-    final = final_value(time, vout_d, edge)
-    phase = (time > edge) & (time <= edge + FINAL_WINDOW[0])
+    final = final_value(time, vout_d, edge, timing.final_window)
+    phase = (time > edge) & (time <= edge + timing.final_window[0])
     times, error = time[phase], np.abs(vout_d[phase] - final) / abs(step)
     above = np.flatnonzero(error > window[0])
     if above.size == 0:
@@ -96,7 +110,7 @@ def time_constant(time, vout_d, edge, step, window=TAU_WINDOW):
     return float(-1 / slope)
 
 
-def slew(time, vout_d, edge, start, fractions=SLEW_FRACTIONS):
+def slew(time, vout_d, edge, start, fractions=SLEW_FRACTIONS, timing=TEN):
     """Slew rate and dead time of a large step from the previous sample's value start.
 
     The rate is the mean slope between the first crossings of fractions[0] and
@@ -104,7 +118,7 @@ def slew(time, vout_d, edge, start, fractions=SLEW_FRACTIONS):
     leaves start, after edge.
     """
     time, vout_d = check_record(time, vout_d)
-    final = final_value(time, vout_d, edge)
+    final = final_value(time, vout_d, edge, timing.final_window)
     move = final - start
     if move == 0:
         raise MeasurementError("the step does not move the output")
@@ -123,7 +137,7 @@ def slew(time, vout_d, edge, start, fractions=SLEW_FRACTIONS):
     return Slew(rate=float(rate), delay=float(delay), start=float(start), final=float(final))
 
 
-def agreement(time, vout_d, edge, model_time, model_vout_d, window=AGREEMENT_WINDOW, full_scale=FULL_SCALE):
+def agreement(time, vout_d, edge, model_time, model_vout_d, timing=TEN, full_scale=FULL_SCALE):
     """Largest difference of model and transistors over window after the edge, in % of full scale.
 
     model_time counts from the model's own phi2 edge. The window must
@@ -131,12 +145,13 @@ def agreement(time, vout_d, edge, model_time, model_vout_d, window=AGREEMENT_WIN
     """
     time, vout_d = check_record(time, vout_d)
     model_time, model_vout_d = check_record(model_time, model_vout_d)
-    if not window[0] <= READ_DELAY <= window[1]:
+    window, read_delay = timing.agreement_window, timing.read_delay
+    if not window[0] <= read_delay <= window[1]:
         raise MeasurementError("the agreement window does not contain the read instant")
     inside = (model_time >= window[0]) & (model_time <= window[1])
     if model_time[0] > window[0] or model_time[-1] < window[1] or inside.sum() < 2:
         raise MeasurementError("the model record does not cover the agreement window")
-    instants = np.append(model_time[inside], READ_DELAY)
+    instants = np.append(model_time[inside], read_delay)
     model = np.interp(instants, model_time, model_vout_d)
     transistors = interpolate(time, vout_d, edge + instants, "the agreement window is")
     return float(np.max(np.abs(model - transistors)) / full_scale * 100)

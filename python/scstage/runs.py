@@ -25,9 +25,10 @@ SIMULATION_ERRORS = re.compile(
     r"mismatched XSPICE/co-simulator|"
     r"^Undefined parameter|Too (few|many) parameters|is not a valid .* line", re.M)
 PERIOD = 100e-9
+PERIOD_FAST = 50e-9
 
 # held output at the read instants of samples 9 and 11, at the same input
-DRIFT_READS = (0.9955e-6, 1.1955e-6)
+DRIFT_READS = {PERIOD: (0.9955e-6, 1.1955e-6), PERIOD_FAST: (0.498e-6, 0.598e-6)}
 
 
 class BenchError(Exception):
@@ -38,27 +39,32 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
 
 
-def stage_head(title, header, netlist, fixture, root=ROOT):
-    """First lines of a whole-stage deck: the corner, the cells, the stage top and the fixture."""
+def stage_head(title, header, netlist, fixture, root=ROOT, fast=False):
+    """First lines of a whole-stage deck: the corner, the cells, the stage top and the fixture.
+
+    In fast mode the stage runs at 20 MS/s with the fast pin high; the .param
+    follows the fixture's, because the later one holds.
+    """
     return [
         title,
         f'.include "{header}"',
         f'.include "{netlist}"',
         *(f'.include "{root / name}"' for name in STAGE_FILES),
         f'.include "{fixture}"',
-        f".param period={PERIOD:g}",
+        f".param period={PERIOD_FAST if fast else PERIOD:g}",
+        *([".param fast=1"] if fast else []),
         ".options method=gear reltol=1e-4",
     ]
 
 
-def periodic_drift(time, vout_d, source):
+def periodic_drift(time, vout_d, source, period=PERIOD):
     """Change of the held output over two periods before the stimulus.
 
     The bench prints it as drift_uv, and a row of its own judges it, so a
     stage that is not yet periodic still gives every other figure.
     """
     try:
-        return measure.drift(time, vout_d, *DRIFT_READS)
+        return measure.drift(time, vout_d, *DRIFT_READS[period])
     except measure.MeasurementError as problem:
         raise BenchError(f"{source}: {problem}") from None
 

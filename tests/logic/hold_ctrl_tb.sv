@@ -44,6 +44,7 @@ module hold_ctrl_tb;
         .hold_req(hold_req),
         .rst_n(rst_n),
         .trim(trim),
+        .fast(1'b0),
         .held(held)
     );
 

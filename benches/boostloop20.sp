@@ -1,0 +1,226 @@
+boostloop20: loop gain of each gain-boost amplifier, Tian's probe at its cascode gate, amplification-phase network, fast mode at 20 MS/s
+* written by benches/smallsignal_decks.py, edit that script and rerun it
+.include spice/ota.spice
+.include spice/boost.spice
+.include spice/cmfb.spice
+.include spice/wire_loads.spice
+.include benches/smallsignal_network.inc
+.param period=50n fast=1
+.param csource=2p
+.options method=gear reltol=1e-4
+
+* ota, boosters and cmfb as wired in ota_core, with a probe between each
+* booster output and its cascode gate, and the loop bench's probe in each
+* ota input for the main loop's crossover
+xota gxn gxp voutp voutn vcmfb gcp gcn foldp foldn fref vbp vbpf vbpc vbnc ibias fast fast_b vdda vss ota
+xboostp foldp fref bop vbp vbpf vdda vss boost
+xboostn foldn fref bon vbp vbpf vdda vss boost
+xcmfb voutp voutn vcmfb vocm ibias phi1e phi1e_b phi2g phi2g_b vdda vss cmfb
+vprp gcp bop dc 0 ac 0
+vprn gcn bon dc 0 ac 0
+iprp 0 gcp dc 0 ac 0
+iprn 0 gcn dc 0 ac 0
+vmlp gxp xp dc 0 ac 0
+vmln gxn xn dc 0 ac 0 180
+imlp 0 gxp dc 0 ac 0
+imln 0 gxn dc 0 ac 0 180
+
+* cmfb gate tie
+rtcm vcmfb tcm 1g noisy=0
+
+* differential dc path from each output to the summing node that feeds it back
+* with the boosted ota's 61 to 65 dB the differential dc of the held network is
+* open loop, and op then often fails; 10 Gohm closes that loop below 10 Hz
+rfbp voutp xp 10g noisy=0
+rfbn voutn xn 10g noisy=0
+
+.control
+save vdda voutp voutn xp xn xsamp.bsp xsamp.bsn xsamp.xsh.gate xsamp.xfp.gate xsamp.xfn.gate vcmfb ibias gcp gcn vprp#branch vprn#branch gxp gxn vmlp#branch vmln#branch
+
+* gate tie offset from the sink bias, so the outputs start near their common mode
+op
+let supply = v(vdda)
+alter vtoutcm dc = supply/2 - v(ibias)
+set start = $curplot
+
+* clocked run past start-up, node values at the end of the 45th amplification phase
+tran 0.1n 4448n 0 0.2n
+set clocked = $curplot
+let outcm = (v(voutp) + v(voutn))/2
+foreach key xp xn bsp bsn gs gp gn outcm gate
+  let tr_$key = 1e3
+end
+foreach key xp xn bsp bsn gs gp gn outcm gate
+  let was_tr_$key = -1e3
+end
+meas tran tr_xp find v(xp) at=4448n
+meas tran tr_xn find v(xn) at=4448n
+meas tran tr_bsp find v(xsamp.bsp) at=4448n
+meas tran tr_bsn find v(xsamp.bsn) at=4448n
+meas tran tr_gs find v(xsamp.xsh.gate) at=4448n
+meas tran tr_gp find v(xsamp.xfp.gate) at=4448n
+meas tran tr_gn find v(xsamp.xfn.gate) at=4448n
+meas tran tr_outcm find outcm at=4448n
+meas tran tr_gate find v(vcmfb) at=4448n
+meas tran was_tr_xp find v(xp) at=4198n
+meas tran was_tr_xn find v(xn) at=4198n
+meas tran was_tr_bsp find v(xsamp.bsp) at=4198n
+meas tran was_tr_bsn find v(xsamp.bsn) at=4198n
+meas tran was_tr_gs find v(xsamp.xsh.gate) at=4198n
+meas tran was_tr_gp find v(xsamp.xfp.gate) at=4198n
+meas tran was_tr_gn find v(xsamp.xfn.gate) at=4198n
+meas tran was_tr_outcm find outcm at=4198n
+meas tran was_tr_gate find v(vcmfb) at=4198n
+
+* largest change of the tied values over the last 5 periods
+let drift_mv = 0
+let drift_mv = max(drift_mv, 1e3*abs(tr_xp - was_tr_xp))
+let drift_mv = max(drift_mv, 1e3*abs(tr_xn - was_tr_xn))
+let drift_mv = max(drift_mv, 1e3*abs(tr_bsp - was_tr_bsp))
+let drift_mv = max(drift_mv, 1e3*abs(tr_bsn - was_tr_bsn))
+let drift_mv = max(drift_mv, 1e3*abs(tr_gs - was_tr_gs))
+let drift_mv = max(drift_mv, 1e3*abs(tr_gp - was_tr_gp))
+let drift_mv = max(drift_mv, 1e3*abs(tr_gn - was_tr_gn))
+let drift_mv = max(drift_mv, 1e3*abs(tr_outcm - was_tr_outcm))
+let drift_mv = max(drift_mv, 1e3*abs(tr_gate - was_tr_gate))
+if drift_mv > 1e5
+  echo "Error: a tie value of the clocked run was not measured"
+  quit 1
+end
+echo "drift_mv = $&drift_mv"
+
+* amplification phase held, floating nodes tied to the clocked values
+alter vp1e dc = 0
+alter vp1eb dc = {$start}.supply
+alter vp1d dc = 0
+alter vp1db dc = {$start}.supply
+alter vp2g dc = {$start}.supply
+alter vp2gb dc = 0
+foreach key xp xn bsp bsn gs gp gn
+  alter vt$key dc = {$clocked}.tr_$key
+end
+alter vtoutcm dc = {$clocked}.tr_outcm - {$clocked}.tr_gate
+
+* ties corrected for leakage, one plain step and then secant steps
+op
+let now_xp = v(xp)
+let now_xn = v(xn)
+let now_bsp = v(xsamp.bsp)
+let now_bsn = v(xsamp.bsn)
+let now_gs = v(xsamp.xsh.gate)
+let now_gp = v(xsamp.xfp.gate)
+let now_gn = v(xsamp.xfn.gate)
+let now_outcm = (v(voutp) + v(voutn))/2
+foreach key xp xn bsp bsn gs gp gn outcm
+  let e_$key = now_$key - {$clocked}.tr_$key
+  let vt_$key = @vt$key[dc]
+  alter vt$key dc = vt_$key - e_$key
+end
+repeat 40
+  set previous = $curplot
+  op
+  let now_xp = v(xp)
+  let now_xn = v(xn)
+  let now_bsp = v(xsamp.bsp)
+  let now_bsn = v(xsamp.bsn)
+  let now_gs = v(xsamp.xsh.gate)
+  let now_gp = v(xsamp.xfp.gate)
+  let now_gn = v(xsamp.xfn.gate)
+  let now_outcm = (v(voutp) + v(voutn))/2
+  let worst = 0
+  foreach key xp xn bsp bsn gs gp gn outcm
+    let e_$key = now_$key - {$clocked}.tr_$key
+    let worst = max(worst, abs(e_$key))
+    let vt_$key = @vt$key[dc]
+    let step = e_$key
+    let moved = vt_$key - {$previous}.vt_$key
+    if abs(moved) > 1e-6
+      let slope = (e_$key - {$previous}.e_$key)/moved
+      if slope > 0.03
+        let step = e_$key/slope
+      end
+    end
+    alter vt$key dc = vt_$key - step
+  end
+  if worst < 1e-05
+    break
+  end
+end
+op
+
+* operating point against the clocked run
+let op_error_mv = 1e9
+let op_error_mv = 1e3*max(max(max(max(max(max(abs((v(voutp) + v(voutn))/2 - {$clocked}.tr_outcm), abs(v(vcmfb) - {$clocked}.tr_gate)), abs(v(xp) - {$clocked}.tr_xp)), abs(v(xn) - {$clocked}.tr_xn)), abs(v(xsamp.xsh.gate) - {$clocked}.tr_gs)), abs(v(xsamp.xfp.gate) - {$clocked}.tr_gp)), abs(v(xsamp.xfn.gate) - {$clocked}.tr_gn))
+echo "op_error_mv = $&op_error_mv"
+if op_error_mv > 5
+  echo "Error: the operating point is $&op_error_mv mV from the clocked run, more than 5 mV"
+  quit 1
+end
+
+* one booster at a time, the other probe left as a plain wire
+set wr_vecnames
+set wr_singlescale
+* run 1, voltage injection
+alter iprp acmag = 0
+alter vprp acmag = 1
+ac dec 20 1k 10g
+set run1 = $curplot
+
+* run 2, current injection
+alter vprp acmag = 0
+alter iprp acmag = 1
+ac dec 20 1k 10g
+
+* record of the positive booster
+let v1 = {$run1}.gcp
+let i1 = {$run1}.vprp#branch
+let v2 = gcp
+let i2 = vprp#branch
+wrdata loop_p.dat i1 v1 i2 v2
+alter iprp acmag = 0
+
+* run 1, voltage injection
+alter iprn acmag = 0
+alter vprn acmag = 1
+ac dec 20 1k 10g
+set run1 = $curplot
+
+* run 2, current injection
+alter vprn acmag = 0
+alter iprn acmag = 1
+ac dec 20 1k 10g
+
+* record of the negative booster
+let v1 = {$run1}.gcn
+let i1 = {$run1}.vprn#branch
+let v2 = gcn
+let i2 = vprn#branch
+wrdata loop_n.dat i1 v1 i2 v2
+alter iprn acmag = 0
+
+* main loop, both boosters closed
+* run 1, voltage injection
+alter imlp acmag = 0
+alter imln acmag = 0
+alter vmlp acmag = 1
+alter vmln acmag = 1
+ac dec 20 1k 10g
+set run1 = $curplot
+
+* run 2, current injection
+alter vmlp acmag = 0
+alter vmln acmag = 0
+alter imlp acmag = 1
+alter imln acmag = 1
+ac dec 20 1k 10g
+
+* differential half of each run
+let v1 = ({$run1}.gxp - {$run1}.gxn)/2
+let i1 = ({$run1}.vmlp#branch - {$run1}.vmln#branch)/2
+let v2 = (gxp - gxn)/2
+let i2 = (vmlp#branch - vmln#branch)/2
+set wr_vecnames
+set wr_singlescale
+wrdata loop.dat i1 v1 i2 v2
+.endc
+.end
