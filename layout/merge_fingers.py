@@ -3,7 +3,7 @@
 
 Magic extracts every finger of a drawn transistor as a device of its own, so
 the core comes out with about ten times as many MOS instances as its
-schematic (442 against 41 when this was last counted), and a whole-stage
+schematic (571 against 59 when this was last counted), and a whole-stage
 settle run at tt had once not finished after 6.6 CPU minutes, where the
 merged netlist took 3.7. Fingers with the
 same model, length, finger width and nets are written as one device with

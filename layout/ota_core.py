@@ -246,21 +246,24 @@ def assemble(blocks, supply, dummies):
 # floorplan, bottom to top
 
 ROWS = [
-    ("sink_a", "vss", [pair("xsfp", "xsfn", 0, 2)], True),
-    ("sink_b", "vss", [pair("xsfp", "xsfn", 1, 2)], True),
-    ("sink_c", "vss", [single("xrs"), pair("xscp", "xscn")], True),
+    ("sink_a", "vss", [pair("xsfp", "xsfn", 0, 2), pair("xsffp", "xsffn", 0, 2)], True),
+    ("sink_b", "vss", [pair("xsfp", "xsfn", 1, 2), pair("xsffp", "xsffn", 1, 2)], True),
+    ("sink_c", "vss", [single("xrs"), pair("xscp", "xscn"), pair("xscfp", "xscfn")], True),
     ("cascode_n", "vss", [single("xrc"), pair("xncp", "xncn"),
                           side_by_side("xbop", "xbdp", "xbdn", "xbon")], True),
     ("switch_n", "vss", [side_by_side("xs2bp", "xs2tp", "xs2tn", "xs2bn"),
-                         side_by_side("xs1bp", "xs1tp", "xs1tn", "xs1bn")], False),
+                         side_by_side("xs1bp", "xs1tp", "xs1tn", "xs1bn"),
+                         side_by_side("xfpn", "xfnn", "xfcn", "xfnd", "xfcd")], False),
     ("input_a", "vdda", [pair("xinp", "xinn", 0, 2)], True),
     ("input_b", "vdda", [pair("xinp", "xinn", 1, 2)], True),
     ("cascode_p_a", "vdda", [pair("xpcp", "xpcn", 0, 2), side_by_side("xbfp", "xbrp", "xbrn", "xbfn")], True),
     ("cascode_p_b", "vdda", [pair("xpcp", "xpcn", 1, 2)], True),
     ("switch_p", "vdda", [side_by_side("xs2bpp", "xs2tpp", "xs2tnp", "xs2bnp"),
-                          side_by_side("xs1bpp", "xs1tpp", "xs1tnp", "xs1bnp")], False),
-    ("source_p", "vdda", [pair("xplp", "xpln")], True),
-    ("tail", "vdda", [single("xtail"), pair("xbtp", "xbtn")], True),
+                          side_by_side("xs1bpp", "xs1tpp", "xs1tnp", "xs1bnp"),
+                          side_by_side("xfpp", "xfnp", "xfcp", "xfpu")], False),
+    ("source_p", "vdda", [pair("xplp", "xpln"), pair("xplfp", "xplfn")], True),
+    ("tail", "vdda", [single("xtail"), single("xtailf"),
+                      pair("xbtp", "xbtn"), pair("xbtfp", "xbtfn")], True),
 ]
 GUARDED = ("input_a", "input_b")
 # rows whose track stacks run the other way, so each mirrored pair of nets is
