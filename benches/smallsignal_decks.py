@@ -704,11 +704,7 @@ ron voutn ocm 1g noisy=0
 * deck trims vcmoff until that common mode sits at vocm, because leakage
 * through the tie moves it. A b source, since the output terminals of an e
 * source would load the 0.5 Gohm midpoint.
-* 10 Mohm rather than 1 Gohm, because the off fast-mode switch xfcn draws about
-* 12.7 nA from the gate at ff_hot. Through 1 Gohm that took some 12 V of
-* vcmoff, more than six trim passes reach. The tie is a common-mode path only,
-* and the phase margin at tt did not move.
-rtcm xcore.vcmfb tcm 10meg noisy=0
+rtcm xcore.vcmfb tcm 1g noisy=0
 btcm tcm 0 v = v(ocm) + v(ibias) - v(vocm) + v(cmoff)
 vcmoff cmoff 0 0
 

@@ -452,7 +452,8 @@ def draw_unit(unit, row):
     for x in sources:
         square("Cont", x, contact_y, 0.16)
         box("Metal1", x - 0.13, contact_y - 0.18, x + 0.13, contact_y + 0.18)
-        if unit.dummy:
+        if unit.nets["g"] == row.supply == unit.nets["s"]:
+            # gate on its own source, as a dummy's or a device tied off
             box("Metal1", x - 0.08, base + w - 0.1, x + 0.08, contact_y)
         else:
             riser(x, contact_y, row.tracks[unit.nets["g"]][-1])
