@@ -7,15 +7,15 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vss vss 0 0
 
-* input, common mode at half the supply moved by icm, 1 kohm per leg
-* the operating point is taken at half the supply, and the move follows in
-* the first 0.2 us, well before any read
-.param icm=0
+* input, common mode at half the supply moved by icm, rsource per leg
+* (1 kohm unless a row sets it). the operating point is taken at half the
+* supply, and the move follows in the first 0.2 us, well before any read
+.param icm=0 rsource=1k
 vcm cm 0 pwl(0 {vdd/2} 20n {vdd/2} 200n {vdd/2+icm})
 esp sp cm sd 0 0.5
 esn sn cm sd 0 -0.5
-rinp sp vinp 1k
-rinn sn vinn 1k
+rinp sp vinp {rsource}
+rinn sn vinn {rsource}
 
 * bench phases, 2 ns gaps, 0.5 ns edges through 50 ohm
 vp1 p1 0 pulse(0 {vdd} 0.5n 0.5n 0.5n {period/2-2.5n} {period})
