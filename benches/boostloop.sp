@@ -7,7 +7,7 @@ boostloop: loop gain of each gain-boost amplifier, Tian's probe at its cascode g
 .include benches/smallsignal_network.inc
 .param csource=2p
 .options method=gear reltol=1e-4
-
+.options cshunt=1e-16
 * ota, boosters and cmfb as wired in ota_core, with a probe between each
 * booster output and its cascode gate, and the loop bench's probe in each
 * ota input for the main loop's crossover
@@ -25,7 +25,10 @@ imlp 0 gxp dc 0 ac 0
 imln 0 gxn dc 0 ac 0 180
 
 * cmfb gate tie
-rtcm vcmfb tcm 1g noisy=0
+* 100 Mohm, because the off switch of the cm section's gate line leaks about
+* 1 nA at ff_hot, and against 1 Gohm the op then railed the outputs. With the
+* 2.8 pF of sink gate on the node it still acts below 600 Hz
+rtcm vcmfb tcm 100meg noisy=0
 
 * differential dc path from each output to the summing node that feeds it back
 * with the boosted ota's 61 to 65 dB the differential dc of the held network is

@@ -8,7 +8,7 @@ cmloop20: common-mode loop gain in the sampling and amplification phases, Tian's
 .param period=50n fast=1
 .param csource=0.2p
 .options method=gear reltol=1e-4
-
+.options cshunt=1e-16
 * ota, boosters and cmfb as wired in ota_core, with the probe in the gate net
 * the loop closes inside ota_core, so this deck runs the schematics even
 * once ota_core is drawn
@@ -20,7 +20,10 @@ vprb gcm vcmfb dc 0 ac 0
 iprb 0 gcm dc 0 ac 0
 
 * cmfb gate tie
-rtcm vcmfb tcm 1g noisy=0
+* 100 Mohm, because the off switch of the cm section's gate line leaks about
+* 1 nA at ff_hot, and against 1 Gohm the op then railed the outputs. With the
+* 2.8 pF of sink gate on the node it still acts below 600 Hz
+rtcm vcmfb tcm 100meg noisy=0
 
 * differential dc path from each output to the summing node that feeds it back
 * with the boosted ota's 61 to 65 dB the differential dc of the held network is

@@ -4,12 +4,16 @@ noise: input-referred differential sampled noise, .noise of the sampling and amp
 .include benches/smallsignal_network.inc
 .param csource=0.2p
 .options method=gear reltol=1e-4
+.options cshunt=1e-16
 .options sparse
 
 xcore xn xp voutp voutn vbp vbpc vbnc ibias vocm phi1e phi1e_b phi2g phi2g_b fast fast_b vdda vss ota_core
 
 * cmfb gate tie
-rtcm xcore.vcmfb tcm 1g noisy=0
+* 100 Mohm, because the off switch of the cm section's gate line leaks about
+* 1 nA at ff_hot, and against 1 Gohm the op then railed the outputs. With the
+* 2.8 pF of sink gate on the node it still acts below 600 Hz
+rtcm xcore.vcmfb tcm 100meg noisy=0
 
 * differential dc path from each output to the summing node that feeds it back
 * with the boosted ota's 61 to 65 dB the differential dc of the held network is

@@ -292,7 +292,10 @@ end"""
 def ties(gate):
     """Noiseless dc paths that every deck needs: the cmfb gate tie and the feedback."""
     return f"""* cmfb gate tie
-rtcm {gate} tcm 1g noisy=0
+* 100 Mohm, because the off switch of the cm section's gate line leaks about
+* 1 nA at ff_hot, and against 1 Gohm the op then railed the outputs. With the
+* 2.8 pF of sink gate on the node it still acts below 600 Hz
+rtcm {gate} tcm 100meg noisy=0
 
 * differential dc path from each output to the summing node that feeds it back
 * with the boosted ota's 61 to 65 dB the differential dc of the held network is
@@ -362,6 +365,13 @@ set start = $curplot
 SOURCE_PF = {"loop": 0.2, "cmloop": 0.2, "boostloop": 2, "noise": 0.2}
 
 
+# 0.1 fF from every node to ground. The clocked runs at 20 MS/s stopped with
+# too small a step at a phi2g rising edge at one corner or another whatever the
+# source capacitance; with this they ran through all four such stops that were
+# kept, and it is four orders below the smallest node capacitance that matters
+CSHUNT = ".options cshunt=1e-16"
+
+
 def source(name):
     return f".param csource={SOURCE_PF[name]:g}p"
 
@@ -374,7 +384,7 @@ def loop_deck(mode):
 .include benches/smallsignal_network.inc
 {mode.params()}{source("loop")}
 .options method=gear reltol=1e-4
-
+{CSHUNT}
 * ota with a probe in each input; xp feeds the inverting input for voutp
 xcore gxn gxp voutp voutn vbp vbpc vbnc ibias vocm phi1e phi1e_b phi2g phi2g_b fast fast_b vdda vss ota_core
 vprp gxp xp dc 0 ac 0
@@ -429,7 +439,7 @@ def cmloop_deck(mode):
 .include benches/smallsignal_network.inc
 {mode.params()}{source("cmloop")}
 .options method=gear reltol=1e-4
-
+{CSHUNT}
 * ota, boosters and cmfb as wired in ota_core, with the probe in the gate net
 * the loop closes inside ota_core, so this deck runs the schematics even
 * once ota_core is drawn
@@ -475,7 +485,7 @@ def boostloop_deck(mode):
 .include benches/smallsignal_network.inc
 {mode.params()}{source("boostloop")}
 .options method=gear reltol=1e-4
-
+{CSHUNT}
 * ota, boosters and cmfb as wired in ota_core, with a probe between each
 * booster output and its cascode gate, and the loop bench's probe in each
 * ota input for the main loop's crossover
@@ -523,6 +533,7 @@ def noise_deck(mode):
 .include benches/smallsignal_network.inc
 {mode.params()}{source("noise")}
 .options method=gear reltol=1e-4
+{CSHUNT}
 .options sparse
 
 xcore xn xp voutp voutn vbp vbpc vbnc ibias vocm phi1e phi1e_b phi2g phi2g_b fast fast_b vdda vss ota_core

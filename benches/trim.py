@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from scstage import trim  # noqa: E402
-from scstage.runs import (PERIOD, PERIOD_FAST, BenchError, environment_path, periodic_drift,  # noqa: E402
-                          prepare, pwl, simulate, stage_head, supply)
+from scstage.runs import (PERIOD, PERIOD_FAST, SOURCE_FAST_OHM, BenchError, environment_path,  # noqa: E402
+                          periodic_drift, prepare, pwl, simulate, stage_head, supply)
 from scstage.wrdata import DataError, column  # noqa: E402
 
 START = 1.2e-6
@@ -60,7 +60,7 @@ def step_wave(schedule, values, edge=LEVEL_EDGE):
 
 
 def deck(title, schedule, data_file, header, netlist, fixture, root=ROOT, fast=False):
-    """Text of one trim transient, at 20 MS/s in fast mode when fast is set."""
+    """Text of one trim transient, at 20 MS/s in fast mode from the 20 MS/s source when fast is set."""
     steps = schedule.steps
     bits = [trim.code_bits(step.code) for step in steps]
 
@@ -71,7 +71,7 @@ def deck(title, schedule, data_file, header, netlist, fixture, root=ROOT, fast=F
     reset_points = [(0.0, "0"), (RESET_END, "0"), (RESET_END + EDGE, "{vdd}"), (schedule.stop, "{vdd}")]
 
     lines = [
-        *stage_head(title, header, netlist, fixture, root, fast),
+        *stage_head(title, header, netlist, fixture, root, fast, SOURCE_FAST_OHM if fast else None),
         "",
         "* differential input levels",
         f"vsig sd 0 {step_wave(schedule, [f'{step.level:.6g}' for step in steps])}",
@@ -157,7 +157,9 @@ def run(simulator=simulate, root=ROOT):
     moved = max(moved, drift(record, folder / "trim_check.dat"))
     check_readings = readings(record, second, vdd, folder / "trim_check.dat")
 
-    # production trims once, at 10 MS/s, and the fast mode has less loop gain
+    # production trims once, at 10 MS/s, and the fast mode has less loop gain.
+    # from 1 kohm at 20 MS/s the sampling error of the Cf plate alone puts the
+    # gain 0.15% low at tt, so the check runs from the 20 MS/s source
     record, fast_seconds = simulator(folder, "trim_check20",
                                      deck(f"trim check at code {code}, fast mode at 20 MS/s", second,
                                           "trim_check20.dat", header, netlist, fixture, root, fast=True),

@@ -26,6 +26,8 @@ SIMULATION_ERRORS = re.compile(
     r"^Undefined parameter|Too (few|many) parameters|is not a valid .* line", re.M)
 PERIOD = 100e-9
 PERIOD_FAST = 50e-9
+# largest source resistance a leg at which 20 MS/s samples to 0.05% (sample20 row)
+SOURCE_FAST_OHM = 450
 
 # held output at the read instants of samples 9 and 11, at the same input
 DRIFT_READS = {PERIOD: (0.9955e-6, 1.1955e-6), PERIOD_FAST: (0.498e-6, 0.598e-6)}
@@ -39,11 +41,12 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
 
 
-def stage_head(title, header, netlist, fixture, root=ROOT, fast=False):
+def stage_head(title, header, netlist, fixture, root=ROOT, fast=False, source_ohm=None):
     """First lines of a whole-stage deck: the corner, the cells, the stage top and the fixture.
 
-    In fast mode the stage runs at 20 MS/s with the fast pin high; the .param
-    follows the fixture's, because the later one holds.
+    In fast mode the stage runs at 20 MS/s with the fast pin high. source_ohm
+    sets the source resistance a leg in place of the fixture's 1 kohm. Each
+    .param follows the fixture's, because the later one holds.
     """
     return [
         title,
@@ -53,6 +56,7 @@ def stage_head(title, header, netlist, fixture, root=ROOT, fast=False):
         f'.include "{fixture}"',
         f".param period={PERIOD_FAST if fast else PERIOD:g}",
         *([".param fast=1"] if fast else []),
+        *([f".param rsource={source_ohm:g}"] if source_ohm is not None else []),
         ".options method=gear reltol=1e-4",
     ]
 
