@@ -631,3 +631,166 @@ def test_flat_record_fails():
     read_times, _ = coherent_reads()
     with pytest.raises(MeasurementError, match="no sine"):
         measure.sine_fit(read_times, np.full(SDR_SAMPLES, 0.1), SDR_FREQUENCY)
+
+
+# mode change
+
+UP = 12 * PERIOD - 0.8e-9
+DOWN = 32 * PERIOD - 0.8e-9
+SLOW_OUT, FAST_OUT = 0.2, 0.19991
+SLOW_CM, FAST_CM = 0.613, 0.6077
+
+
+def mode_record(up_errors=(), down_errors=(), up_cm_errors=(), down_cm_errors=(), samples=47, up=UP, down=DOWN,
+                sign=1.0):
+    """Held outputs of a stage whose fast pin flips at up and back at down.
+
+    Each sample holds its value from its phi2 rising edge to the next
+    phi1 rising edge and sits at zero differential in phi1. The error lists
+    are added to the samples that follow each change.
+    """
+    time = np.arange(0, samples * PERIOD, 0.25e-9)
+    phi1, phi2 = clock(time, 0.0), clock(time, 50e-9)
+    pin = VDD * np.clip((time - up) / 1e-9, 0, 1) * np.clip((down + 1e-9 - time) / 1e-9, 0, 1)
+    vout_d, vout_c = np.zeros_like(time), np.full_like(time, 0.5)
+    for number in range(samples):
+        rise = number * PERIOD + 50.5e-9
+        fast = up < rise < down
+        differential, common = (FAST_OUT, FAST_CM) if fast else (SLOW_OUT, SLOW_CM)
+        after_up, after_down = number - int(up // PERIOD) - 1, number - int(down // PERIOD) - 1
+        if 0 <= after_down < len(down_errors):
+            differential += down_errors[after_down]
+        elif 0 <= after_up < len(up_errors) and fast:
+            differential += up_errors[after_up]
+        if 0 <= after_down < len(down_cm_errors):
+            common += down_cm_errors[after_down]
+        elif 0 <= after_up < len(up_cm_errors) and fast:
+            common += up_cm_errors[after_up]
+        window = (time >= rise) & (time < rise + 49e-9)
+        vout_d[window], vout_c[window] = sign * differential, common
+    return time, vout_d, vout_c, phi1, phi2, pin
+
+
+def recover(record, which="up"):
+    time, vout_d, vout_c, phi1, phi2, pin = record
+    up, down = measure.mode_changes(time, pin)
+    sample_times, read_times = measure.sample_instants(time, phi1, phi2, skip=0)
+    reads_d, reads_c = (measure.interpolate(time, signal, read_times) for signal in (vout_d, vout_c))
+    if which == "up":
+        reference = measure.mode_reference(time, vout_d, vout_c, read_times, down)
+        return measure.recovery(read_times, reads_d, reads_c, up, down, reference)
+    reference = measure.mode_reference(time, vout_d, vout_c, read_times, up)
+    return measure.recovery(read_times, reads_d, reads_c, down, time[-1], reference)
+
+
+def read_after(change, count):
+    """Read instant of the count-th sample after a change, less the change."""
+    return (change // PERIOD + 1 + count) * PERIOD + 95.25e-9 - change
+
+
+def test_mode_changes_are_found_at_the_pin_edges():
+    time, *_, pin = mode_record()
+    up, down = measure.mode_changes(time, pin)
+    assert up == pytest.approx(UP + 0.5e-9, abs=1e-12)
+    assert down == pytest.approx(DOWN + 0.5e-9, abs=1e-12)
+
+
+def test_recovery_of_a_known_differential_tail():
+    result = recover(mode_record(up_errors=[5e-4, 3e-4, 1.5e-4, 0.5e-4]))
+    assert result.recovered
+    assert result.differential_time == pytest.approx(read_after(UP + 0.5e-9, 3), abs=1e-12)
+    assert result.recovery_time == result.differential_time
+
+
+def test_recovery_band_is_a_share_of_the_settled_value():
+    # 0.05% of 0.19991 V is 100 uV, so 150 uV is outside and 90 uV inside
+    assert recover(mode_record(up_errors=[1.5e-4, 0.9e-4])).differential_time == pytest.approx(
+        read_after(UP + 0.5e-9, 1), abs=1e-12)
+
+
+def test_recovery_of_an_output_that_returns_at_once_is_the_first_read():
+    result = recover(mode_record(), "down")
+    assert result.recovery_time == pytest.approx(read_after(DOWN + 0.5e-9, 0), abs=1e-12)
+
+
+@pytest.mark.parametrize("differential, common, slower, reads", [
+    ([5e-4, 3e-4, 1.5e-4], [20e-3, 12e-3], "differential", 3),
+    ([5e-4], [20e-3, 15e-3, 12e-3, 11e-3, 5e-3], "common", 4)])
+def test_recovery_waits_for_the_slower_of_both_outputs(differential, common, slower, reads):
+    result = recover(mode_record(down_errors=differential, down_cm_errors=common), "down")
+    assert result.recovery_time == max(result.differential_time, result.common_time)
+    assert result.recovery_time == getattr(result, f"{slower}_time")
+    assert result.recovery_time == pytest.approx(read_after(DOWN + 0.5e-9, reads), abs=1e-12)
+
+
+def test_recovery_outside_the_band_at_the_end_is_a_lower_bound():
+    time, *rest = record = mode_record(down_cm_errors=[20e-3] * 20)
+    result = recover(record, "down")
+    assert not result.recovered
+    assert result.recovery_time == pytest.approx(time[-1] - DOWN - 0.5e-9, abs=1e-12)
+
+
+def test_recovery_to_the_other_sign_never_recovers():
+    time, vout_d, *rest = mode_record()
+    reversed_d = np.where(time > DOWN, -vout_d, vout_d)
+    result = recover((time, reversed_d, *rest), "down")
+    assert not result.recovered
+
+
+def test_reference_drift_of_a_ramp_is_its_change_over_two_reads():
+    time, vout_d, vout_c, phi1, phi2, pin = mode_record()
+    ramp = vout_d + np.where(vout_d != 0, 1e-6 * time / PERIOD, 0)
+    _, read_times = measure.sample_instants(time, phi1, phi2, skip=0)
+    reference = measure.mode_reference(time, ramp, vout_c, read_times, DOWN)
+    assert reference.drift == pytest.approx(2e-6, rel=1e-6)
+    assert reference.common_drift == pytest.approx(0, abs=1e-12)
+    assert reference.read_time == pytest.approx(31 * PERIOD + 95.25e-9, abs=1e-12)
+
+
+def test_pin_that_starts_high_fails():
+    time, *_, pin = mode_record()
+    with pytest.raises(MeasurementError, match="starts high"):
+        measure.mode_changes(time, VDD - pin)
+
+
+def test_pin_that_never_returns_fails():
+    time, *_, pin = mode_record(down=1.0)
+    with pytest.raises(MeasurementError, match="falls 0 times"):
+        measure.mode_changes(time, pin)
+
+
+def test_pin_change_inside_the_amplification_phase_fails():
+    time, _, _, phi1, phi2, pin = mode_record(up=UP - 30e-9)
+    sample_times, read_times = measure.sample_instants(time, phi1, phi2, skip=0)
+    up, _ = measure.mode_changes(time, pin)
+    with pytest.raises(MeasurementError, match="not between samples"):
+        measure.check_between_samples(sample_times, read_times, up)
+
+
+def test_pin_change_in_the_gap_after_a_read_passes():
+    time, _, _, phi1, phi2, pin = mode_record()
+    sample_times, read_times = measure.sample_instants(time, phi1, phi2, skip=0)
+    for change in measure.mode_changes(time, pin):
+        measure.check_between_samples(sample_times, read_times, change)
+
+
+def test_reference_with_too_few_reads_fails():
+    time, vout_d, vout_c, phi1, phi2, _ = mode_record()
+    _, read_times = measure.sample_instants(time, phi1, phi2, skip=0)
+    with pytest.raises(MeasurementError, match="too few"):
+        measure.mode_reference(time, vout_d, vout_c, read_times, 2 * PERIOD)
+
+
+def test_recovery_of_garbled_reads_fails():
+    reference = measure.ModeReference(FAST_OUT, FAST_CM, 0.0, 0.0, UP)
+    times = UP + PERIOD * np.arange(1, 5)
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.recovery(times, [FAST_OUT, np.nan, FAST_OUT, FAST_OUT], [FAST_CM] * 4, UP, DOWN, reference)
+    with pytest.raises(MeasurementError, match="read instants against"):
+        measure.recovery(times, [FAST_OUT] * 3, [FAST_CM] * 4, UP, DOWN, reference)
+
+
+def test_recovery_with_no_read_in_the_stretch_fails():
+    reference = measure.ModeReference(FAST_OUT, FAST_CM, 0.0, 0.0, UP)
+    with pytest.raises(MeasurementError, match="no read"):
+        measure.recovery([UP - PERIOD], [FAST_OUT], [FAST_CM], UP, DOWN, reference)

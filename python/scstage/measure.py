@@ -20,6 +20,7 @@ DROOP_OFFSET = 0.1e-6
 MIN_SDR_SAMPLES = 64
 SPACING_TOLERANCE = 1e-3
 CYCLE_TOLERANCE = 1e-3
+COMMON_MODE_BAND = 10e-3
 
 
 class MeasurementError(Exception):
@@ -553,4 +554,112 @@ def sine_fit(read_times, values, frequency, min_samples=MIN_SDR_SAMPLES):
         residual_rms=residual_rms,
         cycles=cycles,
         samples=samples,
+    )
+
+
+@dataclass(frozen=True)
+class ModeReference:
+    differential: float
+    common: float
+    drift: float
+    common_drift: float
+    read_time: float
+
+
+@dataclass(frozen=True)
+class RecoveryResult:
+    recovery_time: float
+    differential_time: float
+    common_time: float
+    recovered: bool
+    reads: int
+
+
+def mode_changes(time, pin):
+    """Rising and then falling edge of a mode pin that starts low and flips once each way."""
+    time, pin = check_record(time, pin)
+    threshold = clock_threshold(pin, "the mode pin")
+    if pin[0] >= threshold:
+        raise MeasurementError("the mode pin starts high, so its first change is not from 0 to 1")
+    rises = crossings(time, pin, threshold)
+    falls = crossings(time, pin, threshold, rising=False)
+    if rises.size != 1 or falls.size != 1:
+        raise MeasurementError(f"the mode pin rises {rises.size} and falls {falls.size} times, not once each")
+    if not falls[0] > rises[0]:
+        raise MeasurementError("the mode pin falls before it rises")
+    return float(rises[0]), float(falls[0])
+
+
+def check_between_samples(sample_times, read_times, change):
+    """Refuse a pin change that is not after one sample's read and before the next sampling instant."""
+    sample_times, read_times = np.asarray(sample_times, dtype=float), np.asarray(read_times, dtype=float)
+    before = np.flatnonzero(read_times < change)
+    if before.size == 0:
+        raise MeasurementError(f"no read before the pin change at {change:.6g} s")
+    following = sample_times[sample_times > read_times[before[-1]]]
+    if following.size == 0 or following[0] <= change:
+        raise MeasurementError(f"the pin change at {change:.6g} s is not between samples")
+
+
+def mode_reference(time, vout_d, vout_c, read_times, change, span=2):
+    """Settled outputs of a mode, from the last read before the change that ends it.
+
+    The drifts are the changes of the differential and common-mode outputs
+    from the read span reads earlier to that last read, at the same input.
+    """
+    time, vout_d, vout_c = check_record(time, vout_d, vout_c)
+    read_times = np.asarray(read_times, dtype=float)
+    before = read_times[read_times < change]
+    if before.size <= span:
+        raise MeasurementError(f"{before.size} reads before the pin change at {change:.6g} s, "
+                               f"too few for a drift over {span}")
+    early, late = before[-1 - span], before[-1]
+    differential, common = (float(interpolate(time, signal, [late], "a reference read is")[0])
+                            for signal in (vout_d, vout_c))
+    return ModeReference(differential=differential, common=common, drift=drift(time, vout_d, early, late),
+                         common_drift=drift(time, vout_c, early, late), read_time=float(late))
+
+
+def recovery(read_times, differential, common, change, end, reference, band=SETTLE_BAND,
+             common_band=COMMON_MODE_BAND):
+    """Time from a pin change until every later read sits within both bands of the reference.
+
+    Reads from the change to end count. The differential band is band times
+    the reference's differential output and the common-mode band is
+    common_band. A read outside either band that is the last one before end
+    gives end minus the change, a lower bound, with recovered false.
+    """
+    read_times, differential, common = (np.asarray(values, dtype=float)
+                                        for values in (read_times, differential, common))
+    if not (read_times.shape == differential.shape == common.shape) or read_times.ndim != 1:
+        raise MeasurementError(f"{read_times.size} read instants against {differential.size} differential "
+                               f"and {common.size} common-mode values")
+    if not (np.isfinite(read_times).all() and np.isfinite(differential).all() and np.isfinite(common).all()):
+        raise MeasurementError("the reads contain NaN or infinity")
+    if not end > change:
+        raise MeasurementError(f"the stretch ends at {end:.6g} s, not after the pin change at {change:.6g} s")
+    if not (np.isfinite(reference.differential) and np.isfinite(reference.common)):
+        raise MeasurementError("the reference is not finite")
+    inside = (read_times > change) & (read_times <= end)
+    if not inside.any():
+        raise MeasurementError(f"no read between the pin change at {change:.6g} s and {end:.6g} s")
+    times = read_times[inside]
+
+    def settled_after(outside):
+        if outside[-1]:
+            return end - change
+        if not outside.any():
+            return times[0] - change
+        return times[np.flatnonzero(outside)[-1] + 1] - change
+
+    differential_outside = np.abs(differential[inside] - reference.differential) > band * abs(reference.differential)
+    common_outside = np.abs(common[inside] - reference.common) > common_band
+    differential_time = settled_after(differential_outside)
+    common_time = settled_after(common_outside)
+    return RecoveryResult(
+        recovery_time=float(max(differential_time, common_time)),
+        differential_time=float(differential_time),
+        common_time=float(common_time),
+        recovered=not (differential_outside[-1] or common_outside[-1]),
+        reads=int(times.size),
     )
