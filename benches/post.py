@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures from the wrdata file that a deck leaves in $SIGNOFF_DIR.
 
-Usage: python3 benches/post.py sine|settle|settle_held|loop|cmloop|boostloop|hold|memory|sdr
+Usage: python3 benches/post.py sine|settle|settle_held|loop|cmloop|boostloop|hold|memory|sdr|mode_change
 """
 
 import os
@@ -179,8 +179,42 @@ def post_memory(folder):
     return lines + [f"memory_ppm = {result.share * 1e6:.6g}"]
 
 
+def post_mode_change(folder):
+    """Recovery after the fast pin flips up and back, against each mode's settled reads in the same run."""
+    path = folder / "mode_change.dat"
+    data = read_wrdata(path)
+    time, vout_d, vout_c = (column(data, name, path) for name in ("time", "vout_d", "vout_c"))
+    up, down = measure.mode_changes(time, column(data, "pin", path))
+    sample_times, read_times = measure.sample_instants(time, column(data, "phi1", path),
+                                                       column(data, "phi2", path), skip=0)
+    for change in (up, down):
+        measure.check_between_samples(sample_times, read_times, change)
+    slow = measure.mode_reference(time, vout_d, vout_c, read_times, up)
+    fast = measure.mode_reference(time, vout_d, vout_c, read_times, down)
+    reads_d, reads_c = (measure.interpolate(time, signal, read_times) for signal in (vout_d, vout_c))
+    rise = measure.recovery(read_times, reads_d, reads_c, up, down, fast)
+    fall = measure.recovery(read_times, reads_d, reads_c, down, float(time[-1]), slow)
+
+    lines = [f"recover_up_us = {rise.recovery_time * 1e6:.6g}", f"recover_down_us = {fall.recovery_time * 1e6:.6g}",
+             f"drift_slow_uv = {slow.drift * 1e6:.6g}", f"drift_fast_uv = {fast.drift * 1e6:.6g}",
+             f"drift_slow_cm_mv = {slow.common_drift * 1e3:.6g}", f"drift_fast_cm_mv = {fast.common_drift * 1e3:.6g}",
+             f"recovered_down = {int(fall.recovered)}",
+             f"out_slow_v = {slow.differential:.6g}", f"out_fast_v = {fast.differential:.6g}",
+             f"cm_slow_v = {slow.common:.6g}", f"cm_fast_v = {fast.common:.6g}"]
+    for name, result in (("up", rise), ("down", fall)):
+        lines += [f"recover_{name}_diff_us = {result.differential_time * 1e6:.6g}",
+                  f"recover_{name}_cm_us = {result.common_time * 1e6:.6g}"]
+
+    # the fast reference is the last read of its own stretch, so only the
+    # change back can end outside its band
+    if not fall.recovered:
+        lines.append("note: recover_down_us is a lower bound, the record's length after the change back, "
+                     "because the output is still outside its band at the last read")
+    return lines
+
 KINDS = {"sine": post_sine, "settle": post_settle, "settle_held": post_settle_held, "loop": post_loop, "cmloop": post_cmloop,
-         "boostloop": post_boostloop, "hold": post_hold, "memory": post_memory, "sdr": post_sdr}
+         "boostloop": post_boostloop, "hold": post_hold, "memory": post_memory, "sdr": post_sdr,
+         "mode_change": post_mode_change}
 
 
 def main(arguments):

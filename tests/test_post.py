@@ -7,7 +7,7 @@ import pytest
 
 from scstage import measure
 from scstage.wrdata import DataError
-from test_measure import FREQUENCY_SWEEP, clock, memory_record, probe_runs, two_pole
+from test_measure import FREQUENCY_SWEEP, clock, memory_record, mode_record, probe_runs, two_pole
 
 spec = importlib.util.spec_from_file_location("post", Path(__file__).resolve().parent.parent / "benches" / "post.py")
 post = importlib.util.module_from_spec(spec)
@@ -246,3 +246,50 @@ def test_sdr_with_a_setup_that_names_other_cycles_fails(tmp_path):
     write_sdr_record(tmp_path, setup="cycles = 29\nsamples = 64\nskip = 16\nfrequency = 4.84375e6\n")
     with pytest.raises(measure.MeasurementError, match="not the clean sine of 29 cycles"):
         post.post_sdr(tmp_path)
+
+
+# mode change
+
+def write_mode_record(path, **options):
+    columns = mode_record(**options)
+    lines = ["time vout_d vout_c phi1 phi2 pin"] + [" ".join(f"{value:.10e}" for value in row)
+                                                    for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(lines):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
+
+
+def test_mode_change_prints_both_recoveries_and_drifts(tmp_path):
+    write_mode_record(tmp_path / "mode_change.dat", up_errors=[5e-4, 3e-4, 1.5e-4], down_cm_errors=[20e-3])
+    lines = post.post_mode_change(tmp_path)
+    found = figures(lines)
+    assert found["recover_up_us"] == pytest.approx(0.39555, abs=1e-6)
+    assert found["recover_down_us"] == pytest.approx(0.19555, abs=1e-6)
+    assert found["drift_slow_uv"] == found["drift_fast_uv"] == 0
+    assert found["recovered_down"] == 1
+    assert not any(line.startswith("note:") for line in lines)
+
+
+def test_mode_change_outside_the_band_at_the_end_is_a_lower_bound_said_so(tmp_path):
+    write_mode_record(tmp_path / "mode_change.dat", down_cm_errors=[20e-3] * 20)
+    lines = post.post_mode_change(tmp_path)
+    found = figures(lines)
+    assert found["recover_down_us"] == pytest.approx(1.50005, abs=1e-6)
+    assert found["recovered_down"] == 0
+    assert any(line.startswith("note: recover_down_us is a lower bound") for line in lines)
+
+
+def test_mode_change_without_its_pin_fails(tmp_path):
+    write_mode_record(tmp_path / "mode_change.dat")
+    text = (tmp_path / "mode_change.dat").read_text().replace(" pin", " fast", 1)
+    (tmp_path / "mode_change.dat").write_text(text)
+    with pytest.raises(DataError):
+        post.post_mode_change(tmp_path)
+
+
+def test_mode_change_without_its_record_fails(tmp_path):
+    with pytest.raises(DataError):
+        post.post_mode_change(tmp_path)
+
