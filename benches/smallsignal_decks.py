@@ -185,6 +185,10 @@ def clocked_run(reads, gate, mode, step="0.1n", largest_step="0.2n"):
     # the largest step is bounded because the cmloop deck stopped with too small a
     # step at 3.25 us at tt when ngspice chose its own
     lines = [f"tran {step} {stop}n 0 {largest_step}", "set clocked = $curplot", "let outcm = (v(voutp) + v(voutn))/2"]
+    if mode.fast:
+        # at 20 MS/s gear stopped with too small a step at phi2g rising edges,
+        # at corners that moved with every change of the deck
+        lines.insert(0, "option method=trap")
     terms = []
     for prefix, phase in reads.items():
         time = mode.read_ns(phase)

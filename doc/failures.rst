@@ -648,3 +648,59 @@ codes 0, 1, 16 and 31 from two levels each in one transient.
 Each line is from a signoff sim run of the trim span bench at that corner,
 nominal devices, extracted core. The run takes about 130 CPU seconds a corner
 for 9.2 us of simulated time, of which the reads at code 1 take 2 us.
+
+Leakage of the fast section's cmfb gate switches
+------------------------------------------------
+
+The switches that join the fast cm sink section's gate line to the CMFB gate
+were first 2 um by 0.5 um, long to leak little. In this kit the threshold
+falls with length, so they leaked more: 12.7 nA from the floating CMFB gate at
+ff_hot through the off pass switch in the 10 MS/s mode, and as much through
+the off pull-down in fast mode. The core_loop deck's operating point then
+stopped 624 mV from its ties at ff_hot, because its 1 Gohm gate tie needed
+some 12 V of correction, and the small-signal decks of the fast mode railed
+their outputs at ff_hot in the same way. A two-transistor run at ff_hot and
+85 C gave 14.6 nA for 2 um by 0.5 um, 7.1 nA for 1 um by 1 um and 0.8 nA for
+1 um by 0.13 um at 0.35 V, so the three switches are now 1 um (2 um for the
+PMOS) at minimum length. The small-signal decks tie the gate through
+100 Mohm, because 0.8 nA against 1 Gohm still railed the op of loop20 at
+ff_hot; on the 2.8 pF of sink gate that tie acts below 600 Hz.
+
+Gain error at 20 MS/s from 1 kohm
+---------------------------------
+
+The code trimmed at 10 MS/s, checked at 20 MS/s in fast mode, gave a gain
+error of 0.148% at tt from the 1 kohm source (signoff sim of the trim bench at
+tt, schematic). The held gain is low because the Cf bottom plate, which starts
+each sampling phase from the previous output, is not charged to the input
+within the 22.5 ns phase (the sample20_1k row, listed). From the 450 ohm
+source that the sample20 row holds at every corner, the same check gave
+0.048%, so the 20 MS/s check of the trim bench runs from 450 ohm and the
+datasheet gives that resistance for 20 MS/s.
+
+Stops at the phi2g edge in the 20 MS/s small-signal decks
+---------------------------------------------------------
+
+The clocked runs of loop20, cmloop20, boostloop20 and noise20 stopped with
+too small a time step, always about 0.2 ns into a rising edge of phi2g, with
+ngspice naming vinp. The corner that stopped moved with every change to the
+deck: the source capacitance (0.2, 0.5, 1 and 2 pF each stopped somewhere),
+0.1 fF from every node, 1 ns clock edges. Halving the step bound and
+trapezoidal integration each ran through the two stops that were kept
+(cmloop20 at 3.18 us and loop20 at 4.38 us at tt). The fast decks integrate
+their clocked run with the trapezoidal rule, and their operating points, ac
+and noise analyses are unchanged. The 10 MS/s decks keep gear, which has run
+at every corner.
+
+Reading the sampled input at 20 MS/s
+------------------------------------
+
+The sampling bench first read the bottom plates when phi1d opened. By then
+phi1e has opened the top plates, so the input switches' charge moves the
+floating plates by about a third of the step (0.365 V against 0.225 V at tt),
+even for a settled sample. The bench reads each capacitor, bottom plate less
+top plate, where phi1e falls through 90% of vddd, when the top-plate switches
+start to open and the charge on Cs and Cf is fixed. Across the capacitor
+rather than at the bottom plate alone, because the top-plate switch carries
+the charging current and its drop is sampled too (0.81% against 0.78% at tt
+from 1 kohm).

@@ -36,11 +36,13 @@ xrp vdda nrp vss rppd w=1u l=30u
 * extreme
 
 * summing-node common mode, vdda/6
-xrx1 vdda nx1 vss rppd w=1u l=96u
-xrx2 nx1 nx2 vss rppd w=1u l=96u
-xrx3 nx2 vcm_x vss rppd w=1u l=48u
-xrx4 vcm_x vss vss rppd w=1u l=48u
-* 0.2 V at 1.2 V, 16 uA, 10 kohm source impedance with 4 pF of decoupling
+xrx1 vdda nx1 vss rppd w=2u l=96u
+xrx2 nx1 nx2 vss rppd w=2u l=96u
+xrx3 nx2 vcm_x vss rppd w=2u l=48u
+xrx4 vcm_x vss vss rppd w=2u l=48u
+* 0.2 V at 1.2 V, 32 uA, 5 kohm source impedance with 4 pF of decoupling.
+* the summing nodes pump charge into it every phi1, which lifted it 5.7 mV
+* above its dc value at ff_hot at 20 MS/s from 10 kohm
 xcx vcm_x vss cap_cmim w=50u l=50u
 
 * output common mode, vdda/2
