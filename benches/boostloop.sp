@@ -46,6 +46,7 @@ alter vtoutcm dc = supply/2 - v(ibias)
 set start = $curplot
 
 * clocked run past start-up, node values at the end of the 45th amplification phase
+option method=trap
 tran 0.1n 4498n 0 0.2n
 set clocked = $curplot
 let outcm = (v(voutp) + v(voutn))/2

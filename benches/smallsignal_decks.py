@@ -184,11 +184,10 @@ def clocked_run(reads, gate, mode, step="0.1n", largest_step="0.2n"):
     stop = max(mode.read_ns(phase) for phase in reads.values())
     # the largest step is bounded because the cmloop deck stopped with too small a
     # step at 3.25 us at tt when ngspice chose its own
-    lines = [f"tran {step} {stop}n 0 {largest_step}", "set clocked = $curplot", "let outcm = (v(voutp) + v(voutn))/2"]
-    if mode.fast:
-        # at 20 MS/s gear stopped with too small a step at phi2g rising edges,
-        # at corners that moved with every change of the deck
-        lines.insert(0, "option method=trap")
+    # gear stopped with too small a step at phi2g rising edges, at corners that
+    # moved with every change of the deck, and the trapezoidal rule ran through
+    lines = ["option method=trap", f"tran {step} {stop}n 0 {largest_step}", "set clocked = $curplot",
+             "let outcm = (v(voutp) + v(voutn))/2"]
     terms = []
     for prefix, phase in reads.items():
         time = mode.read_ns(phase)
@@ -369,10 +368,9 @@ set start = $curplot
 SOURCE_PF = {"loop": 0.2, "cmloop": 0.2, "boostloop": 2, "noise": 0.2}
 
 
-# 0.1 fF from every node to ground. The clocked runs at 20 MS/s stopped with
-# too small a step at a phi2g rising edge at one corner or another whatever the
-# source capacitance; with this they ran through all four such stops that were
-# kept, and it is four orders below the smallest node capacitance that matters
+# 0.1 fF from every node to ground, four orders below the smallest node
+# capacitance that matters. It went in against the stops at phi2g edges and
+# did not end them alone, but every run at every corner since has had it
 CSHUNT = ".options cshunt=1e-16"
 
 

@@ -18,6 +18,8 @@ from scstage.runs import (PERIOD, PERIOD_FAST, SOURCE_FAST_OHM, BenchError, envi
 from scstage.wrdata import DataError, column  # noqa: E402
 
 START = 1.2e-6
+# at 20 MS/s the drift is read at samples 9 and 11, before 0.6 us
+START_FAST = 0.6e-6
 CYCLE = 1.0e-6
 REQUEST_OFFSET = 25e-9
 RELEASE = 750e-9
@@ -32,9 +34,10 @@ class Schedule:
     """Times of one hold sequence, one cycle a step."""
 
     steps: tuple
+    start: float = START
 
     def request(self, number):
-        return START + number * CYCLE + REQUEST_OFFSET
+        return self.start + number * CYCLE + REQUEST_OFFSET
 
     def release(self, number):
         return self.request(number) + RELEASE
@@ -45,7 +48,7 @@ class Schedule:
 
     @property
     def stop(self):
-        return START + len(self.steps) * CYCLE
+        return self.start + len(self.steps) * CYCLE
 
 
 def step_wave(schedule, values, edge=LEVEL_EDGE):
@@ -160,14 +163,15 @@ def run(simulator=simulate, root=ROOT):
     # production trims once, at 10 MS/s, and the fast mode has less loop gain.
     # from 1 kohm at 20 MS/s the sampling error of the Cf plate alone puts the
     # gain 0.15% low at tt, so the check runs from the 20 MS/s source
+    third = Schedule(second.steps, START_FAST)
     record, fast_seconds = simulator(folder, "trim_check20",
-                                     deck(f"trim check at code {code}, fast mode at 20 MS/s", second,
+                                     deck(f"trim check at code {code}, fast mode at 20 MS/s", third,
                                           "trim_check20.dat", header, netlist, fixture, root, fast=True),
-                                     second.stop)
+                                     third.stop)
     moved_fast = drift(record, folder / "trim_check20.dat", PERIOD_FAST)
-    fast_readings = readings(record, second, vdd, folder / "trim_check20.dat")
+    fast_readings = readings(record, third, vdd, folder / "trim_check20.dat")
 
-    simulated = (first.stop + 2 * second.stop) * 1e6
+    simulated = (first.stop + second.stop + third.stop) * 1e6
     notes.append(f"note: {first_seconds + second_seconds + fast_seconds:.1f} CPU s for {simulated:g} us of simulated time")
     lines = notes + [f"drift_uv = {moved * 1e6:.6g}", f"drift20_uv = {moved_fast * 1e6:.6g}"]
 

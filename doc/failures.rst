@@ -678,19 +678,21 @@ source that the sample20 row holds at every corner, the same check gave
 0.048%, so the 20 MS/s check of the trim bench runs from 450 ohm and the
 datasheet gives that resistance for 20 MS/s.
 
-Stops at the phi2g edge in the 20 MS/s small-signal decks
----------------------------------------------------------
+Stops at the phi2g edge in the small-signal decks
+-------------------------------------------------
 
 The clocked runs of loop20, cmloop20, boostloop20 and noise20 stopped with
 too small a time step, always about 0.2 ns into a rising edge of phi2g, with
 ngspice naming vinp. The corner that stopped moved with every change to the
-deck: the source capacitance (0.2, 0.5, 1 and 2 pF each stopped somewhere),
-0.1 fF from every node, 1 ns clock edges. Halving the step bound and
-trapezoidal integration each ran through the two stops that were kept
-(cmloop20 at 3.18 us and loop20 at 4.38 us at tt). The fast decks integrate
-their clocked run with the trapezoidal rule, and their operating points, ac
-and noise analyses are unchanged. The 10 MS/s decks keep gear, which has run
-at every corner.
+deck: a source capacitance of 0.2, 0.5, 1 or 2 pF, 0.1 fF from every node,
+1 ns clock edges, and the change of the vcm_x divider, after which the
+10 MS/s boostloop deck stopped at ss_cold too. Halving the step bound and
+the trapezoidal rule each ran through the two stops that were kept
+(cmloop20 at 3.18 us and loop20 at 4.38 us at tt), and with the trapezoidal
+rule the four fast decks ran at every corner. Every clocked run of the
+small-signal decks now integrates with the trapezoidal rule. Their operating
+points, ac and noise analyses do not integrate and are unchanged. The 0.1 fF
+from every node stays in those decks, because the runs that passed had it.
 
 Reading the sampled input at 20 MS/s
 ------------------------------------
