@@ -44,7 +44,7 @@ rp2gb p2gb phi2g_b 50
 
 * references and capacitor network, code 16
 xbias ibias vbnc vbp vbpc vcm_x vocm vdda vss bias
-xsamp vinp vinn xp xn voutp voutn bfp bfn vcm_x phi1e phi1d phi1d_b phi2g phi2g_b vdda vss vddd sampler
+xsamp vinp vinn xp xn voutp voutn bfp bfn vcm_x phi1e phi1d phi1d_b phi2g phi2g_b vdda vss vddd fast fast_b sampler
 xtrim xp xn bfp bfn vocm trim4 trim3 trim2 trim1 trim0 vddd vss trim_array
 xwire xp xn voutp voutn bfp bfn phi1d phi1d_b phi2g phi2g_b vss wire_loads
 vt4 trim4 0 {vdd}

@@ -706,3 +706,22 @@ start to open and the charge on Cs and Cf is fixed. Across the capacitor
 rather than at the bottom plate alone, because the top-plate switch carries
 the charging current and its drop is sampled too (0.81% against 0.78% at tt
 from 1 kohm).
+
+Gain error at 20 MS/s with the code of 10 MS/s
+----------------------------------------------
+
+The code that the trim chose at 10 MS/s missed the 0.1% row at 20 MS/s in
+fast mode at ff_hot, 0.0995% to 0.1031% over seeds 1 to 3, and came to
+0.0957% at ss_hot (signoff sim of the trim bench at every corner with three
+seeds, schematic, 450 ohm source). The fast mode's loop gain at 1 kHz is
+3.6 to 4.4 dB below the 10 MS/s mode's (loop and loop20 benches: 58.9 and
+54.6 dB at ff_hot), so its static error is 0.045% (ss_cold) to 0.074%
+(ff_hot) larger, and the code's own rounding leaves up to 0.063%.
+
+Two ways to more fast-mode loop gain were run at ff_hot. With the boost
+tails left at their 10 MS/s current the loop gain rose 1.15 dB, which the
+boosters' bandwidth row cannot spare. The PMOS source sections at twice
+their length (232 um by 1.2 um, the same current) stopped the loop20 deck
+before a figure. The fast mode now adds a 2.2 fF unit, the kit's smallest
+MIM capacitor, to each Cs through a static transmission gate, which raises
+the gain by 0.06% and leaves the two modes within 0.015% of each other.

@@ -25,13 +25,25 @@ xpx mid phi_b vddd vddd sg13_lv_pmos w=1u l=0.13u $ parks the cascode node at vd
 .ends boot_switch
 
 * flip-around sampling network, bottom-plate sampled
-.subckt sampler vinp vinn xp xn outp outn bfp bfn vcm_x phi1e phi1d phi1d_b phi2 phi2_b vdda vss vddd
+.subckt sampler vinp vinn xp xn outp outn bfp bfn vcm_x phi1e phi1d phi1d_b phi2 phi2_b vdda vss vddd fast fast_b
 
 * sampling and feedback caps
 xcsp xp bsp cap_cmim w=34.588u l=34.588u mm_ok=1 $ 1.8 pF for 106 uVrms at 85 C, where 1.2 pF gave 117.8; settles 2 ns later at ss_hot
 xcsn xn bsn cap_cmim w=34.588u l=34.588u mm_ok=1 $ as xcsp
 xcfp xp bfp cap_cmim w=33.901u l=33.901u mm_ok=1 $ 1.729 pF = cs - 16.8 cu, so code 16 gives 2.000 at tt after the 0.09% loss of the loop gain
 xcfn xn bfn cap_cmim w=33.901u l=33.901u mm_ok=1 $ as xcfp
+
+* fast-mode gain unit, a part of cs while fast is high
+* the fast mode's lower loop gain takes 0.045% to 0.074% off the gain over the
+* corners with the code trimmed at 10 MS/s; 2.2 fF on cs gives back 0.06%
+xcgp xp gfp cap_cmim w=1.15u l=1.15u mm_ok=1 $ the kit's smallest mim, 1.3 um2
+xcgn xn gfn cap_cmim w=1.15u l=1.15u mm_ok=1 $ as xcgp
+xgsp gfp fast bsp vss sg13_lv_nmos w=1u l=0.13u $ 2 fF needs no width
+xgpp gfp fast_b bsp vdda sg13_lv_pmos w=2u l=0.13u $ the nmos alone barely conducts near mid-rail at ss_cold
+xgsn gfn fast bsn vss sg13_lv_nmos w=1u l=0.13u $ as xgsp
+xgpn gfn fast_b bsn vdda sg13_lv_pmos w=2u l=0.13u $ as xgpp
+xgdp gfp fast_b vss vss sg13_lv_nmos w=1u l=0.13u $ parked on vss in the 10 MS/s mode
+xgdn gfn fast_b vss vss sg13_lv_nmos w=1u l=0.13u $ as xgdp
 
 * input tgs, phi1d
 xisnp vinp phi1d bsp vss sg13_lv_nmos w=32u l=0.3u ng=4 $ half the 0.9 kohm of a 16 um tg at ss_cold near vdd/2; 16 um left 0.32 mV of the previous sample at ss_cold with 1.8 pF (design failures)

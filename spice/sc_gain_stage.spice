@@ -13,7 +13,7 @@ xbias ibias vbnc vbp vbpc vcm_x vocm vdda vss bias
 xcore xn xp voutp voutn vbp vbpc vbnc ibias vocm phi1e phi1e_b phi2g phi2g_b fast fast_b vdda vss ota_core
 
 * capacitor network
-xsamp vinp vinn xp xn voutp voutn bfp bfn vcm_x phi1e phi1d phi1d_b phi2g phi2g_b vdda vss vddd sampler
+xsamp vinp vinn xp xn voutp voutn bfp bfn vcm_x phi1e phi1d phi1d_b phi2g phi2g_b vdda vss vddd fast fast_b sampler
 xtrim xp xn bfp bfn vocm trim4 trim3 trim2 trim1 trim0 vddd vss trim_array
 
 xwire xp xn voutp voutn bfp bfn phi1d phi1d_b phi2g phi2g_b vss wire_loads
