@@ -2,7 +2,7 @@ loop: differential loop gain of the amplification-phase network, Tian's probe at
 * written by benches/smallsignal_decks.py, edit that script and rerun it
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
-.param csource=0.2p
+.param csource=0.5p
 .options method=gear reltol=1e-4
 .options cshunt=1e-16
 * ota with a probe in each input; xp feeds the inverting input for voutp

@@ -364,8 +364,10 @@ set start = $curplot
 # none (cmloop at tt, loop at ss, 85 C, bcs) and with 0.2 pF (boostloop at tt),
 # and 2 pF put the cmloop deck's sampling-phase operating point at ss_cold
 # 270 mV from its clocked run, so each deck keeps a value that ran at every
-# corner in a whole CI run
-SOURCE_PF = {"loop": 0.2, "cmloop": 0.2, "boostloop": 2, "noise": 0.2}
+# corner. The loop deck went from 0.2 to 0.5 pF when the fast-mode gain unit
+# moved its stop at 0.2 pF to tt
+SOURCE_PF = {"loop": 0.5, "cmloop": 0.2, "boostloop": 2, "noise": 0.2,
+             "loop20": 0.2, "cmloop20": 0.2, "boostloop20": 2, "noise20": 0.2}
 
 
 # 0.1 fF from every node to ground, four orders below the smallest node
@@ -384,7 +386,7 @@ def loop_deck(mode):
     loop = f"""{mode.title("loop", "differential loop gain of the amplification-phase network, Tian's probe at the ota inputs")}
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
-{mode.params()}{source("loop")}
+{mode.params()}{source("loop" + mode.suffix)}
 .options method=gear reltol=1e-4
 {CSHUNT}
 * ota with a probe in each input; xp feeds the inverting input for voutp
@@ -439,7 +441,7 @@ def cmloop_deck(mode):
 .include spice/cmfb.spice
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
-{mode.params()}{source("cmloop")}
+{mode.params()}{source("cmloop" + mode.suffix)}
 .options method=gear reltol=1e-4
 {CSHUNT}
 * ota, boosters and cmfb as wired in ota_core, with the probe in the gate net
@@ -485,7 +487,7 @@ def boostloop_deck(mode):
 .include spice/cmfb.spice
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
-{mode.params()}{source("boostloop")}
+{mode.params()}{source("boostloop" + mode.suffix)}
 .options method=gear reltol=1e-4
 {CSHUNT}
 * ota, boosters and cmfb as wired in ota_core, with a probe between each
@@ -533,7 +535,7 @@ def noise_deck(mode):
     noise = f"""{mode.title("noise", "input-referred differential sampled noise, .noise of the sampling and amplification networks")}
 .include spice/wire_loads.spice
 .include benches/smallsignal_network.inc
-{mode.params()}{source("noise")}
+{mode.params()}{source("noise" + mode.suffix)}
 .options method=gear reltol=1e-4
 {CSHUNT}
 .options sparse
