@@ -3,8 +3,9 @@
 
 signoff runs it from the project root once for each corner, with
 SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set. With the
-argument fast it fits the fast mode's parameters at 20 MS/s and checks the
-agreement there; the noise and the SNDR are the 10 MS/s run's alone.
+argument fast it fits the fast mode's parameters at 20 MS/s from the 450 ohm
+source that 20 MS/s needs, and checks the agreement there; the noise and the
+SNDR are the 10 MS/s run's alone.
 """
 
 import re
@@ -19,8 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from scstage import measure, model_fit, trim  # noqa: E402
-from scstage.runs import (PERIOD, PERIOD_FAST, BenchError, environment_path, periodic_drift,  # noqa: E402
-                          prepare, pwl, run_deck, simulate, stage_head, supply)
+from scstage.runs import (PERIOD, PERIOD_FAST, SOURCE_FAST_OHM, BenchError, environment_path,  # noqa: E402
+                          periodic_drift, prepare, pwl, run_deck, simulate, stage_head, supply)
 from scstage.wrdata import DataError, column  # noqa: E402
 
 LEVEL_EDGE = 1e-9
@@ -37,6 +38,9 @@ SMALL_SAMPLE = 13
 HIGH_SAMPLE = 15
 LARGE_SAMPLE = 16
 LOW_SAMPLE = 17
+
+# part of the large step over which the fast mode's tau is fitted
+LARGE_TAU_WINDOW = (3e-2, 1e-3)
 
 # the settle bench's step, sampled in sample 12
 STEP_LEVELS = (-0.225,) * 12 + (0.225,)
@@ -137,7 +141,7 @@ def stage_deck(title, levels, data_file, header, netlist, fixture, root=ROOT, ra
     stop = len(levels) * rate.period
     bits = trim.code_bits(CODE)
     lines = [
-        *stage_head(title, header, netlist, fixture, root, rate.fast),
+        *stage_head(title, header, netlist, fixture, root, rate.fast, SOURCE_FAST_OHM if rate.fast else None),
         "",
         f"vsig sd 0 {level_wave(levels, rate)}",
         "vhold hold_req 0 0",
@@ -223,10 +227,19 @@ def parameters_from(capacitances, time, vout_d, phi2, noise_vrms, vdd, rate=SLOW
     cf_main_over_cu = capacitances["cf_main"] / capacitances["cu"]
     ideal = 1 + cs_over_cu / (cf_main_over_cu + CODE)
 
-    memory = model_fit.memory(model_fit.read(time, vout_d, edge[LARGE_SAMPLE], delay), high, low)
     small = model_fit.read(time, vout_d, edge[SMALL_SAMPLE], delay) - offset
     tau = model_fit.time_constant(time, vout_d, edge[SMALL_SAMPLE], small, timing=rate.timing)
+    if rate.fast:
+        # at 20 MS/s the read falls in the large step's tail, which the small
+        # step's tau put 0.05% FS low at ss_hot, so tau is fitted there
+        tau = model_fit.time_constant(time, vout_d, edge[LARGE_SAMPLE], high - low, LARGE_TAU_WINDOW,
+                                      rate.timing)
     large = model_fit.slew(time, vout_d, edge[LARGE_SAMPLE], high, timing=rate.timing)
+
+    # the memory is what the read keeps beyond the model's own settling, which
+    # at 20 MS/s has not ended at the read instant
+    unsettled = model_fit.response(high, low, delay, large.delay, large.rate, tau) - low
+    memory = model_fit.memory(model_fit.read(time, vout_d, edge[LARGE_SAMPLE], delay) - unsettled, high, low)
     return {
         "VDDA_V": vdd,
         "CS_OVER_CU": cs_over_cu,

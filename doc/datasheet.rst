@@ -12,7 +12,8 @@ shorted, so the output becomes (1 + Cs/Cf) times the sampled input. Each
 full-scale step settles first by slewing and then linearly. A
 switched-capacitor loop holds the output common mode at half the supply, a
 cascode bias copies the 20 uA bench current, a 5-bit binary array on Cf trims
-the gain, and a hold mode freezes the output for a production tester.
+the gain, and a hold mode freezes the output for a production tester. A
+static pin, fast, raises the OTA's bias by 1.8 times for 20 MS/s.
 
 Block diagram
 -------------
@@ -47,7 +48,7 @@ Pins
      - common mode vdda/2, 0.8 V peak-to-peak differential at full scale, 2 pF a side
    * - phi1, phi2
      - input
-     - non-overlapping phases, 100 ns period, each high 48 ns with 2 ns gaps, CMOS levels
+     - non-overlapping phases, 100 ns period (50 ns with fast high), each high for half the period less 2 ns, 2 ns gaps, CMOS levels
    * - hold_req
      - input
      - hold request, asynchronous to the phases, active high
@@ -60,6 +61,9 @@ Pins
    * - trim4 to trim0
      - input
      - static gain-trim code, trim4 the most significant bit
+   * - fast
+     - input
+     - static bias mode, low for 10 MS/s and high for 20 MS/s, CMOS levels on vddd, changed only between samples
    * - ibias
      - input
      - 20 uA into the bias block's NMOS diode
@@ -80,13 +84,15 @@ Operating range
    * - temperature
      - -40 to 85 C
    * - sample rate
-     - 10 MS/s (20 MS/s is a stretch goal, not met)
+     - 10 MS/s with fast low, 20 MS/s with fast high
+   * - source resistance
+     - 1 kohm a leg at 10 MS/s, at most 450 ohm a leg at 20 MS/s
    * - input common mode
      - vdda/2 - 50 mV to vdda/2 + 50 mV
    * - output load
      - 2 pF a side
    * - output read instant
-     - 45 ns after the rising edge of phi2
+     - 45 ns after the rising edge of phi2, 22.5 ns at 20 MS/s
    * - trim range
      - codes 0 to 31, 0.13% of gain a code at most, about 1.9% up and 1.7% down from code 16
 

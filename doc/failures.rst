@@ -725,3 +725,23 @@ their length (232 um by 1.2 um, the same current) stopped the loop20 deck
 before a figure. The fast mode now adds a 2.2 fF unit, the kit's smallest
 MIM capacitor, to each Cs through a static transmission gate, which raises
 the gain by 0.06% and leaves the two modes within 0.015% of each other.
+
+Memory after the fast sections
+------------------------------
+
+With the fast sections drawn, the memory bench gave 0.211 mV at ss_hot
+against the 0.2 mV row of the project's own (whole CI run of commit
+bf63b59), where the landing before them gave 0.183 mV. The same stage with
+the schematic core gives 0.178 mV at ss_hot, so the drawn core adds about
+0.03 mV. The input coupling of the drawn core did not change (the extracted
+capacitances between the input and output nets are the same as before to
+four digits), but each folding node carried 212 fF of wiring against 171 fF,
+because every track ran the whole width of its row and the sections widened
+the sink rows.
+
+Two attempts were run at ss_hot on the extracted core. Input TGs 1.25 times
+wider gave 0.217 mV, and the SDR at 4.84 MHz fell to 66.7 dB, so they were
+not kept. The layout script now ends each signal track at its own outermost
+connection, which took the folding nodes to 176 fF, the outputs from 177 to
+147 fF and the boost outputs from 89 to 64 fF, and gave 0.206 mV. The row
+stays listed until a third attempt is made.

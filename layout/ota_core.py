@@ -472,12 +472,26 @@ def riser(x, y_from, y_to):
     via1(x, y_to)
 
 
+def risers(row, net):
+    """x of every riser of net in the row: its source and drain columns, and a gate's contacts."""
+    found = []
+    for unit in row.units:
+        if unit.dummy:
+            continue
+        found += [x for x, role in unit.columns() if unit.nets[role] == net]
+        if unit.nets["g"] == net:
+            found += [x for x, role in unit.columns() if role == "s"]
+    return found
+
+
 def track_extent(row, net):
-    xs = [row.x0 - 0.3, row.x1 + 0.3]
+    # a signal track runs only between its own risers and columns, because each
+    # extra micron on the folding nodes lowers the ota's second pole
     if net in supply_x:
-        xs += [-supply_x[net] - SUPPLY_WIDTH / 2, supply_x[net] + SUPPLY_WIDTH / 2]
+        xs = [row.x0 - 0.3, row.x1 + 0.3, -supply_x[net] - SUPPLY_WIDTH / 2, supply_x[net] + SUPPLY_WIDTH / 2]
     else:
-        xs += [x - 0.3 for x in columns.get(net, [])] + [x + 0.3 for x in columns.get(net, [])]
+        ends = risers(row, net) + columns.get(net, [])
+        xs = [x - 0.3 for x in ends] + [x + 0.3 for x in ends]
     return min(xs), max(xs)
 
 

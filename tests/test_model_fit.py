@@ -1,3 +1,4 @@
+import math
 import numpy as np
 import pytest
 
@@ -112,3 +113,18 @@ def test_sndr_of_a_sine_with_known_noise(noise):
 def test_sndr_refuses_a_record_that_is_not_coherent_or_garbled(record, cycles):
     with pytest.raises(MeasurementError):
         model_fit.sndr(record, cycles)
+
+
+@pytest.mark.parametrize("start, target", [(-0.45, 0.45), (0.45, -0.45)])
+def test_response_slews_then_settles_either_way(start, target):
+    delay, rate, tau = 2e-9, 0.1e9, 2e-9
+    assert model_fit.response(start, target, 1e-9, delay, rate, tau) == start
+    # 0.9 V less the 0.2 V linear range slews in 7 ns, so at 5 ns after the dead time it is still slewing
+    assert model_fit.response(start, target, 7e-9, delay, rate, tau) == pytest.approx(
+        start + (target - start) / 0.9 * 0.5)
+    after = model_fit.response(start, target, 9e-9 + 2 * tau, delay, rate, tau)
+    assert after - target == pytest.approx((start - target) / 0.9 * 0.2 * math.exp(-2))
+
+
+def test_response_of_a_small_step_is_exponential():
+    assert model_fit.response(0.0, 0.1, 5e-9, 1e-9, 0.1e9, 2e-9) == pytest.approx(0.1 * (1 - math.exp(-2)))

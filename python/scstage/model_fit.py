@@ -82,6 +82,23 @@ def memory(after_step, before_step, settled):
     return float(share)
 
 
+def response(start, target, t, delay, rate, tau):
+    """The model's output t seconds after the phi2 edge: dead time, slew while the
+    error exceeds rate * tau, then exponential, as rtl/sc_gain_stage_model.sv has it."""
+    t = t - delay
+    error = target - start
+    linear = rate * tau
+    if t <= 0:
+        return start
+    if abs(error) <= linear:
+        return target - error * math.exp(-t / tau)
+    direction = math.copysign(1.0, error)
+    slewing = (abs(error) - linear) / rate
+    if t < slewing:
+        return start + direction * rate * t
+    return target - direction * linear * math.exp(-(t - slewing) / tau)
+
+
 def time_constant(time, vout_d, edge, step, window=TAU_WINDOW, timing=TEN):
     """Closed-loop time constant from the exponential tail of a small step.
 
