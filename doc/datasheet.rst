@@ -105,10 +105,11 @@ Performance
 
 Every row of the specification is listed with its least, typical and greatest
 value over the sign-off corners, from the whole CI run of 2026-12-26 on a
-clean clone of commit 827bf3e ("Faults: the sdr row's planted case out of
-CI"). The plots and tables of this datasheet were made by doc/make_plots.py
-from the records of that run, except the SDR plot, which make sdr_sweep made
-on the same circuit (its run is named under it).
+clean clone of commit 6a37fe8 ("Model in fast mode: memory beyond the model's
+own settling, tau from the large step's tail"). The plots and tables of this
+datasheet were made by doc/make_plots.py from the records of that run, except
+the SDR plot, which make sdr_sweep made on an earlier circuit, before the fast
+sections (its run is named under it).
 Whole-stage figures come from transistor runs in which the OTA core is the
 drawn cell, extracted by Magic with capacitance only, and the bias, sampler,
 trim array and phase generator are schematics with the kit's junction areas
@@ -128,11 +129,12 @@ each trimmed to its own code.
 The stage keeps a small share of the previous sample in each new one, because
 the outputs are not reset between samples. The memory bench reads it as the
 error of the first sample after a step from -0.225 V to +0.225 V in, against
-a later sample of the same input: 0.099 to 0.183 mV over the corners, at most
-0.2 mV (rows of the project's own below). The model bench measures it as a
-share of the previous sample's distance from the new one, 60 to 130 ppm over
-the corners (MEMORY in the model's parameters below), and the model applies
-that share to every sample. The memory acts as a linear filter on the
+a later sample of the same input: 0.101 to 0.206 mV over the corners against
+0.2 mV (rows of the project's own below). The row misses at ss_hot since the
+fast sections were drawn and is listed as open. The model bench measures the
+memory as the share of the previous sample's distance from the new one that a
+read keeps beyond the model's own settling (MEMORY in the model's parameters
+below), and the model applies that share to every sample. The memory acts as a linear filter on the
 sample stream, so it moves the gain at high input frequencies and adds no
 distortion.
 
@@ -155,7 +157,7 @@ The sdr bench applies a coherent -1 dBFS sine of a set number of cycles in
 64 samples, reads the output at the SAR instant from sample 16 on, and fits
 a sine at the known frequency. At 31 cycles, 4.84 MHz, the highest coherent
 frequency below Nyquist, it gives 67.9 to 84.3 dB over the corners, at least
-66 dB. The SDR falls with the input frequency, most at the slow corners.
+66 dB (same run). The SDR falls with the input frequency, most at the slow corners.
 
 .. figure:: sdr_frequency.png
 
@@ -169,6 +171,52 @@ frequency below Nyquist, it gives 67.9 to 84.3 dB over the corners, at least
 
    Differential loop gain of the amplification phase at each corner, loop bench.
 
+Fast mode
+---------
+
+With fast high the stage samples at 20 MS/s. Parallel sections at 0.8 of the
+tail, the sinks, the CMFB-controlled sinks, the PMOS sources and the boost
+amplifiers' tails then conduct, so every branch carries 1.8 times its
+current at the same current density and headroom, and the loop's crossover
+rises by about 1.5 times. Each section's gate line is switched inside the OTA,
+to its bias line when fast is high and to its rail when low, by
+minimum-length switches, which leak least in this kit. The sections' drains
+load the folding nodes in both modes. A 2.2 fF unit joins each Cs in fast mode
+and raises the gain by 0.06%, which makes up for the fast mode's lower loop
+gain, so the code that the trim chose at 10 MS/s also holds at 20 MS/s.
+
+The sampling phase at 20 MS/s is too short for the 1 kohm source of the
+10 MS/s mode. Per side the source and the input switches charge 4.0 to 4.6 pF
+with a time constant of 4.4 to 5.4 ns over the corners, and the Cf plate
+starts each sampling phase from the previous output, so a full-scale step
+between samples leaves 0.52% to 1.56% of the step on the plates from 1 kohm over the corners. From
+450 ohm a leg or less the sampled plates are within 0.05% of the step at
+every corner (0.049% at worst), so the source for 20 MS/s must be 450 ohm a
+leg or less.
+
+The pin is static and is changed only between samples. After it rises the
+stage is back within 0.05% of its settled output and 10 mV of its common
+mode in 1.7 us at most, because the CMFB gate, which holds its charge on
+capacitors alone, shares it with the cm section's gate line and recovers
+through the refresh capacitors. After it falls the stage recovers in
+0.4 us at most (mode_change bench at 10 MS/s, where the CMFB refreshes
+least often).
+
+The table gives the fast mode's rows, those of the project's own and the
+specification's settling row at 20 MS/s, from the same run as above. The
+power is 1.181 mW at 10 MS/s and 1.971 mW at 20 MS/s in fast mode at tt.
+
+.. include:: performance_fast.rst
+
+The model takes the fast mode's parameters from the model bench at 20 MS/s
+from the 450 ohm source, and the pin fast of the model selects them. At
+20 MS/s the read instant falls in the tail of a full-scale step, so the fast
+mode's time constant is fitted on that tail, between 3% and 0.1% of the
+step, and the memory is the share that the read keeps beyond the model's own
+settling.
+
+.. include:: model_parameters_fast.rst
+
 Gain trim in production test
 ----------------------------
 
@@ -181,7 +229,10 @@ It waits for held to fall and rise again between levels, and it writes no code
 when a reading is missing, garbled or saturated, or when the code falls
 outside 0 to 31.
 
-Code 16 gives a gain of 2.000 at tt. Code 0 gives 1.91% to 1.95% more and
+The code chosen at 10 MS/s also serves 20 MS/s, with a gain error of 0.042%
+at most over the corners and seeds (gain_error_20 row), because the fast
+mode's gain unit makes up for its lower loop gain. Code 16 gives a gain of
+2.000 at tt. Code 0 gives 1.91% to 1.95% more and
 code 31 1.68% to 1.74% less than a gain of 2 over the corners (trim span
 bench, whole CI run named above). Every code adds to Cf and
 the gain goes as 1/Cf, so the step between codes shrinks with the code, and
@@ -247,9 +298,10 @@ its noise on.
 Layout
 ------
 
-The OTA core (OTA, boost amplifiers and CMFB) is drawn by layout/ota_core.py
-in 136.5 um by 216.8 um, with the input pair in common-centroid form with
-dummies and guard rings. The trim array, sampler, bias and phase generator are
+The OTA core (OTA, boost amplifiers, CMFB and the fast sections with their
+gate-line switches) is drawn by layout/ota_core.py in 136.5 um by 235.3 um,
+with the input pair and every section pair in common-centroid form with
+dummies, and guard rings around the pair. The trim array, sampler, bias and phase generator are
 not drawn yet.
 
 .. figure:: ota_core_layout.png

@@ -399,6 +399,72 @@ run" below is the run of `.ci/run` on a clean clone of commit 827bf3e ("Faults: 
        transient fallback once the sampler's switches were widened (design
        failures, A transient operating point in the cmloop deck).
 
+Cases of the modes review
+-------------------------
+
+The plan of the fast mode was read by a reviewer who had no part in it, and
+each case below was then built into the stage and its benches. "Whole CI
+run" below is the run of `.ci/run` on a clean clone of commit 6a37fe8 on
+2026-12-26, with an empty HOME. Finding M4 belongs to the second gain
+setting, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, figure
+   * - M1
+     - At 20 MS/s the 1 kohm source cannot charge the sampling
+       capacitors within the 22.5 ns phase. The settle20 bench takes its
+       final value from the held phase and cannot see it.
+     - high
+     - The sample20 bench reads Cs and Cf, each across its plates, where
+       phi1e falls (reading where phi1d opens gives about a third of the
+       step even for a settled sample, design failures, Reading the
+       sampled input at 20 MS/s). The datasheet gives 450 ohm a leg for
+       20 MS/s, and the trim's 20 MS/s check runs from it.
+     - sample20 at 450 ohm: 0.0043 to 0.049% of the step (at most 0.05). From
+       1 kohm 0.52 to 1.56%, listed with its analysis: 1 kohm and the
+       3.6 pF that the noise row needs give 3.6 ns even with ideal switches.
+   * - M2
+     - The fast sections double their noise current while the unsectioned
+       pair's gm rises less, so the fast mode's noise was estimated at
+       124 uVrms at 85 C against 120.
+     - medium
+     - Sections at l=2 in the sinks, as the sinks they sit beside, and a
+       noise20 row at 120 uVrms.
+     - noise20 bench at tt: 102.3 and 111.5 uVrms at 27 and 85 C
+       (.noise estimate).
+   * - M3
+     - The boosters at their 10 MS/s current fall near the crossover of
+       the faster main loop, which gave an 8 ns settling tail before
+       (design failures, Settling tail of the boosted cascodes).
+     - high
+     - Each boost tail has a fast section at the same ratio. The boostloop
+       decks of both modes also run the main loop's Tian probe and print
+       the slower booster's crossover over the main loop's, with a row at
+       1.5 or more in each mode.
+     - boost_bandwidth 1.88 to 2.22 and boost_bandwidth_20 1.53 to 1.92 over the
+       corners (schematic); settle20 17.6 to 22.2 ns. Planted case
+       boost_section_off (the boost tails' sections left off) caught:
+       boost_bandwidth_20 1.25 to 1.53, three corners below 1.5 (faults check of the whole CI run).
+   * - M5
+     - Changing fast while running shares the charge of the off sections'
+       gate lines with the bias lines and the CMFB gate, which has no DC
+       path, and no bench covered a pin change.
+     - medium
+     - The pin changes only between samples. The mode_change bench flips it
+       0 to 1 and back at 10 MS/s, where the CMFB refreshes least often,
+       and reads each sample against its mode's settled reads in the same
+       run.
+     - mode_change: 1.5 to 1.7 us after 0 to 1 and 0.3 to 0.4 us after 1 to 0
+       (at most 10). The output common mode, which follows the CMFB gate,
+       recovers last.
+
 Crossings of the ranges
 -----------------------
 

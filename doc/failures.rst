@@ -724,7 +724,9 @@ boosters' bandwidth row cannot spare. The PMOS source sections at twice
 their length (232 um by 1.2 um, the same current) stopped the loop20 deck
 before a figure. The fast mode now adds a 2.2 fF unit, the kit's smallest
 MIM capacitor, to each Cs through a static transmission gate, which raises
-the gain by 0.06% and leaves the two modes within 0.015% of each other.
+the gain by 0.06%. In the whole CI run of commit 6a37fe8 the two modes' gains
+at the chosen code lay within 0.016% of each other at every corner and seed,
+and the gain error at 20 MS/s was 0.042% at most.
 
 Memory after the fast sections
 ------------------------------

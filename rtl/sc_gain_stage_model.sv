@@ -10,7 +10,8 @@
 //
 // The model bench measured its agreement with the transistors only on the
 // settle bench's step (-0.45 V to +0.45 V differential output, code 16), at
-// the read instant and over 40 to 47.5 ns after the phi2 edge.
+// the read instant and over 40 to 47.5 ns after the phi2 edge, and in fast
+// mode at 20 MS/s over 20 to 22.5 ns.
 //
 // The defaults are the typical corner's, as the model bench printed them in a
 // signoff sim run at tt with the extracted core and the capacitors of Noise
@@ -40,18 +41,20 @@ module sc_gain_stage_model #(
     parameter real SLEW_V_PER_NS = 0.0815,
     parameter real TAU_NS = 2.61,
 
-    // the same five in fast mode, the 20 MS/s bias
-    parameter real GAIN_ERROR_FAST = GAIN_ERROR,
-    parameter real OFFSET_FAST_V = OFFSET_V,
-    parameter real MEMORY_FAST = MEMORY,
-    parameter real DELAY_FAST_NS = DELAY_NS,
-    parameter real SLEW_FAST_V_PER_NS = SLEW_V_PER_NS,
-    parameter real TAU_FAST_NS = TAU_NS,
+    // the same in fast mode, the 20 MS/s bias, from the model bench at 20 MS/s
+    // at tt in the whole CI run of commit 6a37fe8
+    parameter real GAIN_ERROR_FAST = 8.23e-4,
+    parameter real OFFSET_FAST_V = 9.4e-6,
+    parameter real MEMORY_FAST = 1.56e-4,
+    parameter real DELAY_FAST_NS = 2.33,
+    parameter real SLEW_FAST_V_PER_NS = 0.1433,
+    parameter real TAU_FAST_NS = 1.70,
 
     // input-referred sampled noise of both phases, one gaussian draw a sample,
     // off unless set (94.3e-6 at tt)
     parameter real NOISE_VRMS = 0.0,
-    parameter real NOISE_FAST_VRMS = NOISE_VRMS,
+    // off unless set (102.3e-6 at tt, 27 C, from the noise20 bench of the same run)
+    parameter real NOISE_FAST_VRMS = 0.0,
     parameter integer NOISE_SEED = 1,
 
     // change of the differential output while phi2g is high

@@ -11,7 +11,8 @@ linearly, and it is sized for that split. A switched-capacitor loop sets the
 output common mode, a cascode bias copies the 20 uA bench current, a 5-bit
 binary array on Cf trims the gain by about 1.9% up and 1.7% down, and a
 hold mode, written in SystemVerilog, freezes the stage for a production
-tester's read.
+tester's read. A static pin, fast, turns on parallel sections at 0.8 of the
+OTA's tail, sinks, sources and boost tails for 20 MS/s.
 
 ## Block diagram
 
@@ -30,12 +31,12 @@ tester's read.
 
 | block | file |
 |---|---|
-| folded-cascode OTA | spice/ota.spice |
+| folded-cascode OTA, with its fast sections and their gate-line switches | spice/ota.spice |
 | gain-boost amplifier of each NMOS cascode gate | spice/boost.spice |
 | switched-capacitor common-mode feedback | spice/cmfb.spice |
 | OTA core (OTA, two boost amplifiers, CMFB), the drawn cell | spice/ota_core.spice |
 | cascode bias, vcm_x, vocm | spice/bias.spice |
-| sampling network | spice/sampler.spice |
+| sampling network, with the fast mode's gain unit | spice/sampler.spice |
 | trim array | spice/trim_array.spice |
 | phase generator | spice/phase_gen.spice |
 | stage top | spice/sc_gain_stage.spice |
@@ -63,46 +64,63 @@ and phase generator are schematics with the kit's junction areas and the
 estimated wire loads. The cmloop and boostloop decks wire the OTA, boost and
 CMFB schematics themselves, because their probes sit inside the core, so
 their figures are from the schematic. Every figure below is from one run:
-the whole CI run of 2026-12-26 on a clean clone of commit 827bf3e ("Faults:
-the sdr row's planted case out of CI") with an empty HOME (`.ci/run`, which
-runs `signoff run` on signoff/ota_core.toml and then on
-signoff/sc_gain_stage.toml), which ended SIGNOFF PASS for both the core and the stage, with every row met and every planted fault caught. The datasheet,
+the whole CI run of 2026-12-26 on a clean clone of commit 6a37fe8 ("Model
+in fast mode: memory beyond the model's own settling, tau from the large
+step's tail") with an empty HOME (`.ci/run`, which runs `signoff run` on
+signoff/ota_core.toml and then on signoff/sc_gain_stage.toml). It ended
+SIGNOFF PASS for the core and SIGNOFF OPEN for the stage: every row of the
+specification is met, and the two rows that miss, memory at ss_hot and
+sampling at 20 MS/s from 1 kohm, are listed with their reasons in
+signoff/pending. The datasheet,
 doc/datasheet.rst, gives the same run's figures with their least, typical
 and greatest values and its plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| settling of a 0.8 V step to 0.05%, ns | at most 45 (own: 36) | 27.8 | 28.0 | 33.3 | 26.9 | extracted core |
-| loop phase margin, deg | at least 60 | 83.7 | 83.3 | 84.1 | 82.5 | extracted core |
-| OTA core loop phase margin, deg (ota_core) | at least 60 | 84.2 | 84.3 | 84.8 | 82.8 | extracted core |
-| gain-boost loop phase margin, deg | at least 45 | 69.3 | 68.9 | 70.9 | 70.6 | schematic |
-| gain error after trim, %, worst of 3 samples (code) | at most 0.1 | 0.013 (16) | 0.021 (16) | 0.032 (16) | 0.039 (16) | extracted core |
-| output offset sigma before trim, mV, 30 samples | at most 6 | 3.46 |  |  |  | extracted core |
-| input-referred noise, uVrms, 27 C / 85 C (.noise estimate) | at most 120 (own: 110) | 94.1 / 103.2 |  |  |  | extracted core |
-| droop in hold over 10 us, mV | at most 0.4 |  |  |  | 0.0031 | extracted core |
-| power at 10 MS/s, mW | at most 2 (own: 1.3) | 1.162 |  |  |  | extracted core |
-| sine error at code 16, % FS | at most 0.5 | 0.0025 | 0.0042 | 0.014 | 0.016 | extracted core |
-| CMFB loop phase margin, deg | at least 45 | 89.9 | 90.2 | 89.3 | 88.7 | schematic |
-| start-up, us | at most 10 | 3.20 | 3.40 | 3.10 | 3.00 | extracted core |
-| model against transistors at 45 ns, % FS | at most 0.03 | 0.0017 | 0.0039 | 0.012 | 0.0002 | model, extracted core |
-| SNDR of a -1 dBFS sine on the model, dB (stretch) | at least 58 | 62.7 | 63.9 | 62.1 | 61.5 | model |
+| settling of a 0.8 V step to 0.05%, ns | at most 45 (own: 36) | 27.9 | 28.2 | 33.7 | 27.1 | extracted core |
+| loop phase margin, deg | at least 60 | 83.5 | 83.1 | 83.9 | 82.3 | extracted core |
+| OTA core loop phase margin, deg (ota_core) | at least 60 | 84.0 | 84.1 | 84.7 | 82.6 | extracted core |
+| gain-boost loop phase margin, deg | at least 45 | 67.5 | 67.1 | 69.1 | 68.9 | schematic |
+| gain error after trim, %, worst of 3 samples | at most 0.1 | 0.0090 | 0.015 | 0.028 | 0.034 | extracted core |
+| output offset sigma before trim, mV, 30 samples | at most 6 | 2.79 |  |  |  | extracted core |
+| input-referred noise, uVrms, 27 C / 85 C (.noise estimate) | at most 120 (own: 110) | 95.9 / 105.1 |  |  |  | extracted core |
+| droop in hold over 10 us, mV | at most 0.4 |  |  |  | 0.0017 | extracted core |
+| power at 10 MS/s, mW | at most 2 (own: 1.3) | 1.181 |  |  |  | extracted core |
+| sine error at code 16, % FS | at most 0.5 | 0.0026 | 0.0031 | 0.015 | 0.016 | extracted core |
+| CMFB loop phase margin, deg | at least 45 | 89.9 | 90.1 | 89.2 | 88.5 | schematic |
+| start-up, us | at most 10 | 3.1 | 3.3 | 3.0 | 3.0 | extracted core |
+| model against transistors at 45 ns, % FS | at most 0.03 | 0.0027 | 0.0095 | 0.021 | 0.0009 | model, extracted core |
+| SNDR of a -1 dBFS sine on the model, dB (stretch) | at least 58 | 62.5 | 63.8 | 62.0 | 61.3 | model |
 | hold logic bench failures / unknowns after reset, around the model | 0 | 0 / 0 |  |  |  | Icarus |
 | hold logic after the stock flow: violations, setup and hold slack at slow and fast, ns | 0, at least 0 | 0, 39.0, 0.207 |  |  |  | OpenROAD |
-| settling at 20 MS/s in the stage's held phase, ns (stretch) | at most 22.5 | 27.9 | 28.2 | 33.5 | 27.0 | extracted core |
+| settling at 20 MS/s in fast mode, ns (stretch) | at most 22.5 | 18.4 | 19.2 | 22.2 | 17.6 | extracted core |
 | own: trim span above / below a gain of 2, % | at least 1.5 each | 1.95 / 1.69 | 1.95 / 1.68 | 1.91 / 1.71 | 1.93 / 1.74 | extracted core |
-| own: largest trim step, % of gain | at most 0.2 | 0.126 | 0.126 | 0.126 | 0.127 | extracted core |
-| own: sine error at half the supply -50 / +50 mV input common mode, % FS | at most 0.5 | 0.0074 / 0.0042 | 0.0097 / 0.015 | 0.014 / 0.017 | 0.018 / 0.017 | extracted core |
-| own: SDR at 4.84 MHz, 64 coherent samples, dB | at least 66 | 72.4 | 72.0 | 67.9 | 84.3 | extracted core |
-| own: memory after a full-scale step, mV | at most 0.2 | 0.099 | 0.174 | 0.183 | 0.101 | extracted core |
-| own: largest drift of a whole-stage bench over two periods, uV | at most 20 | 0.2 | 3.9 | 6.0 | 0.2 | extracted core |
+| own: largest trim step, % of gain | at most 0.2 | 0.126 | 0.126 | 0.125 | 0.127 | extracted core |
+| own: sine error at half the supply -50 / +50 mV input common mode, % FS | at most 0.5 | worst 0.0074 | worst 0.014 | worst 0.017 | worst 0.018 | extracted core |
+| own: SDR at 4.84 MHz, 64 coherent samples, dB | at least 66 | 72.4 | 72.1 | 67.9 | 84.3 | extracted core |
+| own: memory after a full-scale step, mV | at most 0.2 | 0.101 | 0.181 | 0.206 (listed) | 0.102 | extracted core |
+| own: slower booster's crossover over the main loop's, 10 MS/s | at least 1.5 | 2.10 | 2.22 | 2.21 | 1.88 | schematic |
+| own, fast: loop phase margin at 20 MS/s, deg | at least 60 | 81.9 | 81.4 | 82.0 | 80.4 | extracted core |
+| own, fast: CMFB and gain-boost phase margins at 20 MS/s, deg | at least 45 each | 97.0 / 72.6 | 94.6 / 72.0 | 96.7 / 75.9 | 98.6 / 75.6 | schematic |
+| own, fast: slower booster's crossover over the main loop's | at least 1.5 | 1.76 | 1.92 | 1.87 | 1.53 | schematic |
+| own, fast: sine error at 20 MS/s, % FS | at most 0.5 | 0.063 | 0.082 | 0.11 | 0.069 | extracted core |
+| own, fast: noise, uVrms, 27 C / 85 C (.noise estimate) | at most 120 | 102.3 / 111.5 |  |  |  | extracted core |
+| own, fast: power at 20 MS/s, mW | at most 2 | 1.971 |  |  |  | extracted core |
+| own, fast: gain error at 20 MS/s with the 10 MS/s code, %, 3 samples | at most 0.1 | 0.017 | 0.026 | 0.034 | 0.042 | extracted core |
+| own, fast: sampled plates against the source at 20 MS/s, 450 ohm / 1 kohm, % of step | at most 0.05 | 0.0085 / 0.82 | 0.049 / 1.56 | 0.037 / 1.49 | 0.0043 / 0.52 | extracted core |
+| own, fast: recovery after fast rises / falls, us | at most 10 | 1.5 / 0.4 | 1.7 / 0.3 | 1.7 / 0.4 | 1.5 / 0.4 | extracted core |
+| own, fast: model against transistors at 20 MS/s, % FS | at most 0.03 | 0.0052 | 0.023 | 0.025 | 0.0030 | model, extracted core |
+| own: largest drift of a whole-stage bench over two periods, uV | at most 20 | 1.6 | 7.6 | 15.1 | 0.8 | extracted core |
 
-Rows marked own are rows of the project's own (signoff/sc_gain_stage.toml);
-the datasheet lists all of them, with the drift of every clocked bench. The
-stretch row at 20 MS/s is unmet: it is read in the stage's held phase, past
-the 22.5 ns of the 20 MS/s phase, and the fast bias mode that it needs is not
-built yet (signoff/pending).
+Rows marked own are rows of the project's own (signoff/sc_gain_stage.toml),
+and own, fast marks those of the fast mode at 20 MS/s; the datasheet lists all
+of them, with the drift of every clocked bench. The 20 MS/s mode needs a
+source of 450 ohm a leg or less: from the 1 kohm of the 10 MS/s mode the
+sampling network is not charged within the 22.5 ns phase, a miss listed with
+its analysis in signoff/pending. The memory row misses at ss_hot since the
+fast sections were drawn, and is listed with its attempts.
 
-The drawn core is 136.5 um by 216.8 um (29,578 um2), with DRC clean in the
+The drawn core is 136.5 um by 235.3 um (32,116 um2), with DRC clean in the
 kit's KLayout deck and LVS matched by Magic and netgen, and its planted
 layout fault (a mirrored half of each common-centroid pattern left
 unswapped) fails LVS. layout/rule_check.py, run by `make layout`, measures
@@ -121,22 +139,27 @@ an earlier circuit in doc/design_review.rst, Crossings of the ranges), and
 ss_cold (the datasheet's plot, with its run).
 
 Open rows and parts not yet built are listed with their reasons in
-signoff/pending. All seven planted faults are caught in the run named above:
-the sink fault (settling 48 ns, a lower bound, at every corner), the same
-fault in the sine bench (25.6% FS at tt), the tail fault (settling 46.2 ns to at least 48 ns over the corners), the
-slipped decimal point in the trim unit (function_typical, 17.1% FS at
-tt), the trim unit at an earlier size (trim_span_down, 1.19% to 1.25% below a gain of 2 at code 31), the
-input columns of the drawn core back beside their outputs (memory,
-0.30 to 0.36 mV) and the freeze loaded on the wrong phase (206 failures of the hold
-logic bench). The sdr row's planted case, a dropped digit in one input TG,
-is not in CI (its four transients of a faulty stage took 20 minutes); run by
-hand in a patched copy it gave 54.9 dB at ss_cold (doc/design_review.rst,
-P5).
+signoff/pending. Seven of the eight planted faults are caught in the run named
+above: the sink fault (settling 48 ns, a lower bound, at tt), the same fault in
+the sine bench (25.5% FS at tt), the tail fault (settling 45.8 ns to at least
+48 ns over the corners), the slipped decimal point in the trim unit
+(function_typical, 17.1% FS at tt), the trim unit at an earlier size
+(trim_span_down, 1.20% to 1.25% below a gain of 2 at code 31), the freeze
+loaded on the wrong phase (206 failures of the hold logic bench) and the boost
+tails' fast sections left off (the slower booster's crossover 1.25 to 1.53
+times the main loop's at 20 MS/s, below 1.5 at three corners). The input
+columns of the drawn core back beside their outputs raise the memory to 0.31
+to 0.38 mV, but sign-off cannot count that catch while the memory row misses
+at ss_hot without the fault, so the case is listed. The sdr row's planted
+case, a dropped digit in one input TG, is not in CI (its four transients of a
+faulty stage took 20 minutes); run by hand in a patched copy it gave 54.9 dB
+at ss_cold on an earlier circuit (doc/design_review.rst, P5).
 
 The real-number model (rtl/sc_gain_stage_model.sv) takes its slew rate, time
 constant, dead time, gain error, offset, memory and noise from transistor runs
-that the model bench makes at each corner, and the hold logic's
-self-checking bench and reset bench run around it.
+that the model bench makes at each corner, and a second set for the fast mode,
+which its pin fast selects, from the model20 bench at 20 MS/s. The hold
+logic's self-checking bench and reset bench run around it.
 
 ## Use
 
@@ -160,14 +183,16 @@ reason, in signoff/pending.
 
 ## Run time
 
-The whole CI run named above took 36 min 24 s on 8 cores. `make test` within
-it took 2182 s, of which the stage's sign-off benches took 1603 s and its
-planted faults 560 s; the core's configuration, with DRC, LVS, extraction and
-its loop bench, took under a minute. The faults run in parallel, and the
-trim span fault, whose bench runs 9.2 us of the stage at each corner, sets
-their time. The settle deck caps its time step at 0.2 ns. The small-signal
-decks run their clocked network for 4.5 us before they read their ties; the
-whole-stage decks start near the periodic state and read after 12 periods.
+The whole CI run named above took about 57 minutes on 8 cores and 372
+CPU-minutes, as .ci/run printed them. `make test` within it took 3347 s, of
+which the stage's sign-off benches took 2645 s and its planted faults 680 s;
+the core's configuration, with DRC, LVS, extraction and its loop bench, took
+under a minute. The fast mode's benches roughly doubled the CPU time of the
+10 MS/s sign-off, and the mode-change bench, 8 us of the stage at each
+corner, is the last to finish. The settle deck caps its time step at 0.2 ns.
+The small-signal decks run their clocked network for 4.5 us before they read
+their ties, with the trapezoidal rule; the whole-stage decks start near the
+periodic state and read after 12 periods.
 
 ## Documents
 
