@@ -228,12 +228,13 @@ def parameters_from(capacitances, time, vout_d, phi2, noise_vrms, vdd, rate=SLOW
     ideal = 1 + cs_over_cu / (cf_main_over_cu + CODE)
 
     small = model_fit.read(time, vout_d, edge[SMALL_SAMPLE], delay) - offset
-    tau = model_fit.time_constant(time, vout_d, edge[SMALL_SAMPLE], small, timing=rate.timing)
     if rate.fast:
         # at 20 MS/s the read falls in the large step's tail, which the small
         # step's tau put 0.05% FS low at ss_hot, so tau is fitted there
         tau = model_fit.time_constant(time, vout_d, edge[LARGE_SAMPLE], high - low, LARGE_TAU_WINDOW,
                                       rate.timing)
+    else:
+        tau = model_fit.time_constant(time, vout_d, edge[SMALL_SAMPLE], small, timing=rate.timing)
     large = model_fit.slew(time, vout_d, edge[LARGE_SAMPLE], high, timing=rate.timing)
 
     # the memory is what the read keeps beyond the model's own settling, which
