@@ -4,8 +4,9 @@
 signoff runs it from the project root once for each corner, with
 SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set. With the
 argument fast it fits the fast mode's parameters at 20 MS/s from the 450 ohm
-source that 20 MS/s needs, and checks the agreement there; the noise and the
-SNDR are the 10 MS/s run's alone.
+source that 20 MS/s needs, and checks the agreement there; the noise, the
+SNDR and the reads with the pin fast driven from a testbench variable are the
+10 MS/s run's alone.
 """
 
 import re
@@ -57,6 +58,11 @@ CAPACITORS = (("cs", "spice/sampler.spice", "xcsp"),
 CAPACITOR_FREQUENCY = 1e6
 NOISE_DECK = "benches/noise.sp"
 MODEL_SOURCES = ("benches/model_tb.sv", "rtl/sc_gain_stage_model.sv", "rtl/hold_ctrl.sv")
+
+# forms of the model bench's pin fast besides the constant tie of the
+# agreement run: figure, PIN and words
+PIN_FORMS = (("pin_held", 1, "a variable low from time zero"),
+             ("pin_late", 2, "a variable x until 1 ns, then low"))
 
 # the fast mode's names of the fitted parameters in the model
 FAST_NAMES = {"GAIN_ERROR": "GAIN_ERROR_FAST", "OFFSET_V": "OFFSET_FAST_V", "MEMORY": "MEMORY_FAST",
@@ -185,12 +191,14 @@ def noise(folder, header, netlist, root=ROOT):
     return printed(log, "vn_in_uvrms", folder / "noise.log") * 1e-6, seconds
 
 
-def model_run(folder, parameters, mode, root=ROOT):
-    """Compile the model with its parameters and run it; returns the lines it wrote."""
+def model_run(folder, parameters, mode, root=ROOT, tag=None):
+    """Compile the model with its parameters and run it; returns the lines it wrote.
+    tag (default the mode) names the image, the log and the kept record."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found")
-    image = folder / f"model_{mode}.vvp"
+    tag = tag or mode
+    image = folder / f"model_{tag}.vvp"
     overrides = [f"-Pmodel_tb.{name}={value!r}" if isinstance(value, float) else f"-Pmodel_tb.{name}={value}"
                  for name, value in parameters.items()]
     compiled = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(image), *overrides,
@@ -201,9 +209,11 @@ def model_run(folder, parameters, mode, root=ROOT):
     result = folder / f"model_{mode}.txt"
     result.unlink(missing_ok=True)
     done = subprocess.run(["vvp", "-n", image.name, f"+{mode}"], cwd=folder, capture_output=True, text=True)
-    (folder / f"model_{mode}.log").write_text(done.stdout + done.stderr)
+    (folder / f"model_{tag}.log").write_text(done.stdout + done.stderr)
     if done.returncode or not result.is_file():
-        raise BenchError(f"the model's {mode} run failed; see {folder / f'model_{mode}.log'}")
+        raise BenchError(f"the model's {tag} run failed; see {folder / f'model_{tag}.log'}")
+    if tag != mode:
+        result = result.rename(folder / f"model_{tag}.txt")
     try:
         values = np.loadtxt(result, ndmin=2)
     except ValueError as problem:
@@ -257,15 +267,39 @@ def parameters_from(capacitances, time, vout_d, phi2, noise_vrms, vdd, rate=SLOW
     }
 
 
+def quiet_parameters(parameters, rate):
+    """The model's parameters with its noise off, in the rate's bias mode."""
+    quiet = dict(parameters, NOISE_VRMS=0.0)
+    if rate.fast:
+        quiet = {FAST_NAMES.get(name, name): value for name, value in quiet.items()}
+        quiet["FAST"] = 1
+    return quiet
+
+
+def read_at(model_step, delay):
+    """The model's differential output delay after the phi2 edge, from its step record."""
+    return float(np.interp(delay * 1e9, model_step[:, 0], model_step[:, 1]))
+
+
+def pin_reads(folder, parameters, transistor_read, rate, root=ROOT):
+    """The quiet model's read on the settle step for each form of the pin in
+    PIN_FORMS; returns each form's read and its difference from the transistors'
+    read in % of full scale."""
+    reads = {}
+    for name, form, _ in PIN_FORMS:
+        model_step = model_run(folder, dict(quiet_parameters(parameters, rate), PIN=form), "step", root,
+                               f"step_{name}")
+        model_read = read_at(model_step, rate.timing.read_delay)
+        reads[name] = model_read, abs(model_read - transistor_read) / measure.FULL_SCALE * 100
+    return reads
+
+
 def agreement_run(folder, parameters, header, netlist, fixture, rate, root=ROOT):
     """The settle step on the transistors and on the quiet model; returns the agreement, reads, drift and CPU s."""
     time, vout_d, phi2, moved, seconds = stage_run(
         folder, "step", "model agreement: the settle step on the transistors",
         STEP_LEVELS, header, netlist, fixture, rate)
-    quiet = dict(parameters, NOISE_VRMS=0.0)
-    if rate.fast:
-        quiet = {FAST_NAMES.get(name, name): value for name, value in quiet.items()}
-        quiet["FAST"] = 1
+    quiet = quiet_parameters(parameters, rate)
     model_step = model_run(folder, quiet, "step", root)
     try:
         edge = measure.phase_start(time, phi2, STEP_SAMPLE * rate.period + rate.edge)
@@ -273,7 +307,7 @@ def agreement_run(folder, parameters, header, netlist, fixture, rate, root=ROOT)
         transistor_read = model_fit.read(time, vout_d, edge, rate.timing.read_delay)
     except measure.MeasurementError as problem:
         raise BenchError(f"{folder / 'step.dat'}: {problem}") from None
-    model_read = float(np.interp(rate.timing.read_delay * 1e9, model_step[:, 0], model_step[:, 1]))
+    model_read = read_at(model_step, rate.timing.read_delay)
     return agreement, transistor_read, model_read, moved, seconds
 
 
@@ -323,6 +357,12 @@ def run(rate=SLOW, root=ROOT):
     ]
     if rate.fast:
         return lines
+
+    reads = pin_reads(folder, parameters, transistor_read, rate, root)
+    for name, _, words in PIN_FORMS:
+        model_read, difference = reads[name]
+        lines += [f"note: output at {read_ns:g} ns, pin fast from {words}, model {model_read:.6f} V",
+                  f"{name}_pct = {difference:.6g}"]
 
     # sndr: noise on
     sine = model_run(folder, dict(parameters, SINE_CYCLES=SINE_CYCLES, SINE_SAMPLES=SINE_SAMPLES,

@@ -3,6 +3,9 @@
 // +step: the settle bench's step, written every 0.05 ns through the amplification phase
 // +sine: a coherent sine, written at the read instant of every sample
 // FAST = 1 runs the model in fast mode at 20 MS/s
+// PIN: how the pin fast is driven, 0 tied to the constant FAST != 0, 1 from a
+// variable that holds that level from time zero, 2 from a variable that is x
+// until 1 ns
 module model_tb;
 
     parameter real VDDA_V = 1.2;
@@ -21,6 +24,7 @@ module model_tb;
     parameter real SLEW_FAST_V_PER_NS = 0.2;
     parameter real TAU_FAST_NS = 1.5;
     parameter integer FAST = 0;
+    parameter integer PIN = 0;
     parameter real NOISE_VRMS = 0.0;
     parameter integer NOISE_SEED = 1;
     parameter real DROOP_V_PER_US = 0.0;
@@ -55,6 +59,11 @@ module model_tb;
     assign vinp = VDDA_V / 2.0 + vin_v / 2.0;
     assign vinn = VDDA_V / 2.0 - vin_v / 2.0;
 
+    logic fast_held = FAST != 0;
+    logic fast_late;
+    initial #1 fast_late = FAST != 0;
+    wire fast_pin = PIN == 0 ? FAST != 0 : PIN == 1 ? fast_held : fast_late;
+
     sc_gain_stage_model #(
         .VDDA_V(VDDA_V),
         .CS_OVER_CU(CS_OVER_CU),
@@ -84,7 +93,7 @@ module model_tb;
         .hold_req(hold_req),
         .rst_n(rst_n),
         .trim(CODE[4:0]),
-        .fast(FAST != 0),
+        .fast(fast_pin),
         .held(held)
     );
 

@@ -209,7 +209,8 @@ power is 1.181 mW at 10 MS/s and 1.971 mW at 20 MS/s in fast mode at tt.
 .. include:: performance_fast.rst
 
 The model takes the fast mode's parameters from the model bench at 20 MS/s
-from the 450 ohm source, and the pin fast of the model selects them. At
+from the 450 ohm source, and the pin fast of the model selects them from
+time zero on and at each change, whether the pin is tied or driven. At
 20 MS/s the read instant falls in the tail of a full-scale step, so the fast
 mode's time constant is fitted on that tail, between 3% and 0.1% of the
 step, and the memory is the share that the read keeps beyond the model's own
@@ -288,8 +289,10 @@ amplification phase, the output's drift in the sampling phase and the slow
 tail of the gain-boost doublet at ss_cold. Its agreement with the transistors
 was measured only on the settle bench's step (-0.45 V to +0.45 V differential
 output at code 16), at the read instant and from 40 to 47.5 ns after the phi2
-edge. The SNDR row is a 1024-sample coherent sine at -1 dBFS on the model with
-its noise on.
+edge, with the pin fast tied low. Two more rows read the same step at 45 ns
+with the pin driven low from a testbench variable, one set at time zero and
+one x until 1 ns. The SNDR row is a 1024-sample coherent sine at -1 dBFS on
+the model with its noise on.
 
 .. figure:: model_step.png
 

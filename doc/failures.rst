@@ -747,3 +747,20 @@ not kept. The layout script now ends each signal track at its own outermost
 connection, which took the folding nodes to 176 fF, the outputs from 177 to
 147 fF and the boost outputs from 89 to 64 fF, and gave 0.206 mV. The row
 stays listed until a third attempt is made.
+
+Model parameters not loaded from a driven pin
+---------------------------------------------
+
+The model loaded the bias mode's parameters in an ``always @*`` block whose
+one input was the net ``fast === 1'b1``. With the pin driven low from a
+testbench variable, whether set at time zero or x until 1 ns, that net was 0
+from its first evaluation and never changed, so the block never ran: every
+parameter stayed 0.0, the slew rate of zero held the output at 0 V, and the
+read at 45 ns on the settle step missed the transistors' +0.4499 V by 56.2%
+of full scale. The model bench had tied the pin to a constant expression,
+which gave the block its event at time zero. In a ``signoff sim`` run of the
+model bench at tt, the two rows that now drive the pin from a variable read
+56.24% FS each before the repair and 0.0027% FS after it. The parameters
+are now continuous assignments, which hold from time zero on and follow
+every change of the pin; an ``always_comb`` block gave the same reads, but
+Icarus Verilog warns on each real variable that it assigns.

@@ -11,7 +11,9 @@
 // The model bench measured its agreement with the transistors only on the
 // settle bench's step (-0.45 V to +0.45 V differential output, code 16), at
 // the read instant and over 40 to 47.5 ns after the phi2 edge, and in fast
-// mode at 20 MS/s over 20 to 22.5 ns.
+// mode at 20 MS/s over 20 to 22.5 ns, with the pin fast tied to a constant.
+// At 10 MS/s it also reads 45 ns with the pin driven low from a testbench
+// variable, set at time zero or x until 1 ns.
 //
 // The defaults are the typical corner's, as the model bench printed them in a
 // signoff sim run at tt with the extracted core and the capacitors of Noise
@@ -138,16 +140,16 @@ module sc_gain_stage_model #(
         return target - direction * linear_v * $exp(-(t - slew_ns) / tau_ns);
     endfunction
 
+    // continuous assignments, which hold their value from time zero on and
+    // follow every change of the pin, however the pin is driven
     real noise_vrms, gain_error, offset_v, memory, delay_ns, slew_v_per_ns, tau_ns;
-    always @* begin
-        noise_vrms = fast_mode ? NOISE_FAST_VRMS : NOISE_VRMS;
-        gain_error = fast_mode ? GAIN_ERROR_FAST : GAIN_ERROR;
-        offset_v = fast_mode ? OFFSET_FAST_V : OFFSET_V;
-        memory = fast_mode ? MEMORY_FAST : MEMORY;
-        delay_ns = fast_mode ? DELAY_FAST_NS : DELAY_NS;
-        slew_v_per_ns = fast_mode ? SLEW_FAST_V_PER_NS : SLEW_V_PER_NS;
-        tau_ns = fast_mode ? TAU_FAST_NS : TAU_NS;
-    end
+    assign noise_vrms = fast_mode ? NOISE_FAST_VRMS : NOISE_VRMS;
+    assign gain_error = fast_mode ? GAIN_ERROR_FAST : GAIN_ERROR;
+    assign offset_v = fast_mode ? OFFSET_FAST_V : OFFSET_V;
+    assign memory = fast_mode ? MEMORY_FAST : MEMORY;
+    assign delay_ns = fast_mode ? DELAY_FAST_NS : DELAY_NS;
+    assign slew_v_per_ns = fast_mode ? SLEW_FAST_V_PER_NS : SLEW_V_PER_NS;
+    assign tau_ns = fast_mode ? TAU_FAST_NS : TAU_NS;
 
     // bottom-plate sample, taken when the top-plate switches open
     always @(negedge phi1e)

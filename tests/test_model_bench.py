@@ -48,3 +48,16 @@ def test_level_wave_at_20_msps_changes_in_the_phase_before_the_sample():
 @pytest.mark.parametrize("arguments", [["slow"], ["fast", "fast"]])
 def test_main_refuses_other_arguments(arguments):
     assert model_bench.main(arguments) == 2
+
+
+@pytest.mark.parametrize("fast", [0, 1])
+def test_model_reads_the_same_however_the_pin_is_driven(tmp_path, fast):
+    parameters = {"FAST": fast}
+    tied = model_bench.model_run(tmp_path, dict(parameters, PIN=0), "step")
+    delay = model_bench.Rate(bool(fast)).timing.read_delay
+    read = model_bench.read_at(tied, delay)
+    assert abs(read) > 0.4
+    for name, form, _ in model_bench.PIN_FORMS:
+        driven = model_bench.model_run(tmp_path, dict(parameters, PIN=form), "step", tag=f"step_{name}")
+        assert (tmp_path / f"model_step_{name}.txt").is_file()
+        assert model_bench.read_at(driven, delay) == pytest.approx(read, abs=1e-9)
