@@ -193,7 +193,7 @@ def noise(folder, header, netlist, root=ROOT):
 
 def model_run(folder, parameters, mode, root=ROOT, tag=None):
     """Compile the model with its parameters and run it; returns the lines it wrote.
-    tag (default the mode) names the image, the log and the kept record."""
+    tag (default the mode) names the image, the log and the record."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found")
@@ -206,14 +206,13 @@ def model_run(folder, parameters, mode, root=ROOT, tag=None):
                               capture_output=True, text=True)
     if compiled.returncode:
         raise BenchError(f"the model does not compile: {compiled.stderr.strip()}")
-    result = folder / f"model_{mode}.txt"
+    result = folder / f"model_{tag}.txt"
     result.unlink(missing_ok=True)
-    done = subprocess.run(["vvp", "-n", image.name, f"+{mode}"], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", image.name, f"+{mode}", f"+record={result.name}"], cwd=folder,
+                          capture_output=True, text=True)
     (folder / f"model_{tag}.log").write_text(done.stdout + done.stderr)
     if done.returncode or not result.is_file():
         raise BenchError(f"the model's {tag} run failed; see {folder / f'model_{tag}.log'}")
-    if tag != mode:
-        result = result.rename(folder / f"model_{tag}.txt")
     try:
         values = np.loadtxt(result, ndmin=2)
     except ValueError as problem:

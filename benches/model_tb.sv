@@ -2,6 +2,7 @@
 
 // +step: the settle bench's step, written every 0.05 ns through the amplification phase
 // +sine: a coherent sine, written at the read instant of every sample
+// +record=FILE names the record written; model_step.txt or model_sine.txt unless given
 // FAST = 1 runs the model in fast mode at 20 MS/s
 // PIN: how the pin fast is driven, 0 tied to the constant FAST != 0, 1 from a
 // variable that holds that level from time zero, 2 from a variable that is x
@@ -113,10 +114,13 @@ module model_tb;
 
     integer out;
     real t;
+    string record;
 
     initial begin
         if ($test$plusargs("step")) begin
-            out = $fopen("model_step.txt", "w");
+            if (!$value$plusargs("record=%s", record))
+                record = "model_step.txt";
+            out = $fopen(record, "w");
             vin_v = STEP_FROM_V;
             #((STEP_SAMPLE - 0.25) * PERIOD_NS) vin_v = STEP_TO_V;
             #(0.25 * PERIOD_NS + EDGE_NS);
@@ -127,7 +131,9 @@ module model_tb;
             $fclose(out);
             $finish;
         end else if ($test$plusargs("sine")) begin
-            out = $fopen("model_sine.txt", "w");
+            if (!$value$plusargs("record=%s", record))
+                record = "model_sine.txt";
+            out = $fopen(record, "w");
             fork
                 forever begin
                     t = $realtime;

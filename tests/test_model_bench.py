@@ -1,6 +1,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from scstage.runs import BenchError
@@ -61,3 +62,5 @@ def test_model_reads_the_same_however_the_pin_is_driven(tmp_path, fast):
         driven = model_bench.model_run(tmp_path, dict(parameters, PIN=form), "step", tag=f"step_{name}")
         assert (tmp_path / f"model_step_{name}.txt").is_file()
         assert model_bench.read_at(driven, delay) == pytest.approx(read, abs=1e-9)
+    # the tied run's record stays for the datasheet's plot
+    assert np.loadtxt(tmp_path / "model_step.txt", ndmin=2) == pytest.approx(tied)
