@@ -104,9 +104,9 @@ Performance
 -----------
 
 Every row of the specification is listed with its least, typical and greatest
-value over the sign-off corners, from the whole CI run of 2026-12-26 on a
-clean clone of commit 6a37fe8 ("Model in fast mode: memory beyond the model's
-own settling, tau from the large step's tail"). The plots and tables of this
+value over the sign-off corners, from the whole CI run of 2026-12-27 on a
+clean clone of commit 0fa7564 ("Model bench: each model run writes its own
+record, named by +record, ..."). The plots and tables of this
 datasheet were made by doc/make_plots.py from the records of that run, except
 the SDR plot, which make sdr_sweep made on an earlier circuit, before the fast
 sections (its run is named under it).

@@ -464,6 +464,13 @@ setting, which is not built yet.
      - mode_change: 1.5 to 1.7 us after 0 to 1 and 0.3 to 0.4 us after 1 to 0
        (at most 10). The output common mode, which follows the CMFB gate,
        recovers last.
+   * - pin
+     - Found after landing: a testbench variable on the model's pin fast
+       left its parameters, and output, at 0.
+     - high
+     - Parameters by continuous assignment.
+     - model_pin_held, model_pin_late: 0.0009 to 0.020% FS (at most 0.03),
+       whole CI run of 0fa7564.
 
 Crossings of the ranges
 -----------------------

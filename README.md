@@ -64,9 +64,9 @@ and phase generator are schematics with the kit's junction areas and the
 estimated wire loads. The cmloop and boostloop decks wire the OTA, boost and
 CMFB schematics themselves, because their probes sit inside the core, so
 their figures are from the schematic. Every figure below is from one run:
-the whole CI run of 2026-12-26 on a clean clone of commit 6a37fe8 ("Model
-in fast mode: memory beyond the model's own settling, tau from the large
-step's tail") with an empty HOME (`.ci/run`, which runs `signoff run` on
+the whole CI run of 2026-12-27 on a clean clone of commit 0fa7564 ("Model
+bench: each model run writes its own record, named by +record, ...") with an
+empty HOME (`.ci/run`, which runs `signoff run` on
 signoff/ota_core.toml and then on signoff/sc_gain_stage.toml). It ended
 SIGNOFF PASS for the core and SIGNOFF OPEN for the stage: every row of the
 specification is met, and the two rows that miss, memory at ss_hot and
@@ -100,6 +100,7 @@ and greatest values and its plots.
 | own: SDR at 4.84 MHz, 64 coherent samples, dB | at least 66 | 72.4 | 72.1 | 67.9 | 84.3 | extracted core |
 | own: memory after a full-scale step, mV | at most 0.2 | 0.101 | 0.181 | 0.206 (listed) | 0.102 | extracted core |
 | own: slower booster's crossover over the main loop's, 10 MS/s | at least 1.5 | 2.10 | 2.22 | 2.21 | 1.88 | schematic |
+| own: model against transistors at 45 ns, pin fast low from a variable set at time zero / x until 1 ns, % FS | at most 0.03 | 0.0027 / 0.0027 | 0.0093 / 0.0093 | 0.020 / 0.020 | 0.0009 / 0.0009 | model, extracted core |
 | own, fast: loop phase margin at 20 MS/s, deg | at least 60 | 81.9 | 81.4 | 82.0 | 80.4 | extracted core |
 | own, fast: CMFB and gain-boost phase margins at 20 MS/s, deg | at least 45 each | 97.0 / 72.6 | 94.6 / 72.0 | 96.7 / 75.9 | 98.6 / 75.6 | schematic |
 | own, fast: slower booster's crossover over the main loop's | at least 1.5 | 1.76 | 1.92 | 1.87 | 1.53 | schematic |
@@ -158,7 +159,8 @@ at ss_cold on an earlier circuit (doc/design_review.rst, P5).
 The real-number model (rtl/sc_gain_stage_model.sv) takes its slew rate, time
 constant, dead time, gain error, offset, memory and noise from transistor runs
 that the model bench makes at each corner, and a second set for the fast mode,
-which its pin fast selects, from the model20 bench at 20 MS/s. The hold
+which its pin fast selects from time zero on, tied or driven, from the model20
+bench at 20 MS/s. The hold
 logic's self-checking bench and reset bench run around it.
 
 ## Use
@@ -183,9 +185,9 @@ reason, in signoff/pending.
 
 ## Run time
 
-The whole CI run named above took about 57 minutes on 8 cores and 372
-CPU-minutes, as .ci/run printed them. `make test` within it took 3347 s, of
-which the stage's sign-off benches took 2645 s and its planted faults 680 s;
+The whole CI run named above took about 50 minutes on 8 cores and 316
+CPU-minutes, as .ci/run printed them. `make test` within it took 2941 s, of
+which the stage's sign-off benches took 2309 s and its planted faults 610 s;
 the core's configuration, with DRC, LVS, extraction and its loop bench, took
 under a minute. The fast mode's benches roughly doubled the CPU time of the
 10 MS/s sign-off, and the mode-change bench, 8 us of the stage at each
